@@ -3,7 +3,7 @@
 * ============================================================================
 .include circuits/jolt_lead.spice
 .include benches/fixture.spice
-.param hold=0 chp_hold=0 chp=1u clock_low=1 clock_high=1 supply_start=1
+.param hold=0 chp_hold=0 chp=1u clock_low=1 clock_high=1 supply_start=1 clock_start=0
 
 * ----------------------------------------------------------------------------
 * Stimulus
@@ -12,7 +12,7 @@ VCM       CM      0       {vdd/2}
 VDIFF     VINPS   CM      dc 0 ac 1
 VZERO     VINNS   CM      0
 
-.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 rshunt=1e11 cshunt=1e-13
+.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
 
 .control
 * Held operating points come from a 1 ms transient, because Newton's method

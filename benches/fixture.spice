@@ -38,8 +38,17 @@ RCLK      CLKS    CLK     1k
 * ----------------------------------------------------------------------------
 * Clock
 * ----------------------------------------------------------------------------
-* clock_low = clock_high = 1 holds phase 1, both 0 hold phase 2.
-VCLK      CLKS    0       pulse({vdd*clock_low} {vdd*clock_high} 0 20n 20n 24.98u 50u)
+* clock_low = clock_high = 1 holds phase 1, both 0 hold phase 2. Otherwise
+* the clock sits in phase 2 until clock_start and runs from there.
+VCLK      CLKS    0       pulse({vdd*clock_low} {vdd*clock_high} {clock_start} 20n 20n 24.98u 50u)
+
+* ngspice now and then leaves out the breakpoint at the end of a clock edge,
+* and its next step of up to 50 ns then crosses the whole edge. Newton
+* diverges there, the MOS models overflow to NaN, and the run stops with
+* "timestep too small". This source, 1 ns behind the clock and loaded by a
+* resistor only, keeps a breakpoint of its own inside every edge.
+VEDGE     EDGE    0       pulse(0 1 {clock_start+1n} 20n 20n 24.98u 50u)
+REDGE     EDGE    0       1k
 
 
 XDUT      VINP VINN VOUTP VOUTN VREF IBIAS CLK CHPP CHPN VDD 0 jolt_lead

@@ -6,7 +6,7 @@
 * VREF +- 50 mV show what the core alone does across the step.
 .include circuits/jolt_lead.spice
 .include benches/fixture.spice
-.param hold=0 chp_hold=0 chp=1e-9 clock_low=1 clock_high=1 supply_start=1
+.param hold=0 chp_hold=0 chp=1e-9 clock_low=1 clock_high=1 supply_start=1 clock_start=0
 .param offset=50m common=0
 
 * ----------------------------------------------------------------------------
@@ -17,7 +17,7 @@ VOFFSETP  VINPS   CM      {offset/2}
 VOFFSETN  VINNS   CM      {-offset/2}
 
 .save v(voutp) v(voutn) v(chpp) v(chpn)
-.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 rshunt=1e11 cshunt=1e-13
+.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
 
 .control
 * servo point, one held transient of 4 ms (twelve time constants) per phase

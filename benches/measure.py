@@ -227,6 +227,31 @@ def cmrr_db(mean_before, mean_after, step, gain):
     return float(_finite(20.0 * math.log10(abs(step) / referred), "CMRR"))
 
 
+def period_means(time, values, frequency, start, stop):
+    """Mean of each whole period in [start, stop]."""
+    count = whole_periods(start, stop, frequency)
+    period = 1.0 / frequency
+    return np.array([window_mean(time, values, start + index * period, start + (index + 1) * period)
+                     for index in range(count)])
+
+
+def window_slope(time, values, frequency, start, stop):
+    """Least-squares slope through the period means, per second."""
+    means = period_means(time, values, frequency, start, stop)
+    if len(means) < 2:
+        raise MeasureError("a slope needs at least two whole periods")
+    centres = start + (np.arange(len(means)) + 0.5) / frequency
+    slope = np.polyfit(centres, means, 1)[0]
+    return float(_finite(slope, "window slope"))
+
+
+def drift_uv(slope, spacing, gain):
+    """Input-referred change in uV that an output slope gives over spacing."""
+    if not gain > 0:
+        raise MeasureError(f"gain {gain:g} is not positive")
+    return float(_finite(slope * spacing / gain * 1e6, "drift"))
+
+
 def _return_time(time, error, tolerance, index):
     """Time after sample index where |error| comes back to tolerance."""
     before, after = error[index], error[index + 1]

@@ -91,7 +91,7 @@ def command_ripple(arguments):
 
 
 def command_cmrr(arguments):
-    """CMRR, and optionally a current shift, across a step."""
+    """CMRR and drift, and optionally a current shift, across a step."""
     record = load(arguments.file, "time")
     length = measure.periods_length(arguments.frequency, arguments.periods)
     windows = [(arguments.before, arguments.before + length),
@@ -102,6 +102,12 @@ def command_cmrr(arguments):
     output = signal(record, arguments.out, arguments.ref)
     before, after = (measure.window_mean(record.scale, output, *window) for window in windows)
     figures = [("cmrr_db", measure.cmrr_db(before, after, arguments.step, arguments.gain))]
+
+    # The first window's own slope, carried over the spacing of the window
+    # centres, is the part of the step's reading that drift alone would give.
+    slope = measure.window_slope(record.scale, output, arguments.frequency, *windows[0])
+    spacing = arguments.after - arguments.before
+    figures.append(("drift_uv", measure.drift_uv(slope, spacing, arguments.gain)))
 
     if arguments.current:
         current = record.real(arguments.current)
@@ -253,7 +259,7 @@ def parser():
     node(command)
     periods(command)
 
-    command = add("cmrr", command_cmrr, "CMRR across a step, prints cmrr_db")
+    command = add("cmrr", command_cmrr, "CMRR across a step, prints cmrr_db and drift_uv")
     node(command)
     command.add_argument("--before", type=float, required=True, help="start of the window before, s")
     command.add_argument("--after", type=float, required=True, help="start of the window after, s")

@@ -3,7 +3,7 @@
 * ============================================================================
 .include circuits/jolt_lead.spice
 .include benches/fixture.spice
-.param hold=0 chp_hold=0 chp=1u clock_low=0 clock_high=1 supply_start=1
+.param hold=0 chp_hold=0 chp=1u clock_low=0 clock_high=1 supply_start=1 clock_start=0
 .param chpp_start=0 chpn_start=0
 
 * ----------------------------------------------------------------------------
@@ -15,14 +15,14 @@ VZERON    VINNS   CM      0
 
 .ic v(chpp)={chpp_start} v(chpn)={chpn_start}
 .save v(voutp) v(voutn) v(chpp) v(chpn) v(xdut.foldp) v(xdut.foldn)
-.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 rshunt=1e11 cshunt=1e-13
+.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
 
 .control
-source benches/held_start.ngs
-* The run starts from the phase-2 operating point with C_HP at its start
-* point, so the first edge starts the choppers from a settled amplifier.
-optran 0 0 0 0.5u 1m 0
-tran 0.5u 1.6m
+source benches/settled_start.ngs
+* The clock is held in phase 2 for the first millisecond, so the choppers
+* start from the held amplifier with C_HP at the running point.
+optran 0 0 0 0.02u 0.2m 0
+tran 0.5u 2.6m
 set wr_singlescale
 set wr_vecnames
 wrdata ripple.txt v(voutp) v(voutn) v(xdut.foldp) v(xdut.foldn)

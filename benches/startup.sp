@@ -3,7 +3,7 @@
 * ============================================================================
 .include circuits/jolt_lead.spice
 .include benches/fixture.spice
-.param hold=0 chp_hold=0 chp=1u clock_low=0 clock_high=1 supply_start=0
+.param hold=0 chp_hold=0 chp=1u clock_low=0 clock_high=1 supply_start=0 clock_start=0
 
 * ----------------------------------------------------------------------------
 * Stimulus
@@ -13,7 +13,7 @@ VZEROP    VINPS   CM      0
 VZERON    VINNS   CM      0
 
 .save v(voutp) v(voutn) v(vref)
-.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 rshunt=1e11 cshunt=1e-13
+.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
 
 .control
 tran 0.5u 4m uic

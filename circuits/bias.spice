@@ -1,9 +1,8 @@
 * ============================================================================
 * bias.spice         Quarter-current bias distribution
 * ============================================================================
-* The mirrors are plain long-channel units with decoupled gate lines. With
-* only a few picofarads on IBIAS, transients of the whole amplifier stopped
-* at chopper edges with "timestep too small" at IBIAS.
+* The mirrors are plain long-channel units, and the gate lines are
+* decoupled to filter the bench source.
 
 .subckt bias IBIAS IBP_CORE IBN_CORE IBP_OTA IBN_OTA IBP_SERVO IBN_SERVO VDD VSS
 

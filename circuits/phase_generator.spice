@@ -114,8 +114,7 @@ XP_po2_square po2_made  po2_slow  VDD       VDD       sg13_hv_pmos w=0.6u  l=1.0
 * Wire loads
 * ============================================================================
 
-* The NAND stack midpoints float while their lower device is off; without
-* their few femtofarads of wire a chopper edge can stop the solver there.
+* NAND stack midpoints
 XWIRE_ph1_stack ph1_stack VSS cparasitic c=5f
 XWIRE_ph2_stack ph2_stack VSS cparasitic c=5f
 XWIRE_po1_stack po1_stack VSS cparasitic c=5f

@@ -233,13 +233,13 @@ def test_tone_and_ripple_commands(tmp_path):
     assert_fails(short, "record ends")
 
 
-def cmrr_record(shift):
-    """50 mV input at gain 100, output shifted after a step at 2.5 ms."""
+def cmrr_record(shift, slope=0.0):
+    """50 mV input at gain 100, output shifted after a step at 2.5 ms, drifting at slope."""
     stop = 5e-3
     knots, levels = square_knots(stop, 5e-3, 0.2e-6)
     time = uneven_time(stop, np.append(knots, [2.5e-3, 2.52e-3]))
     step = np.interp(time, [2.5e-3, 2.52e-3], [0.0, shift])
-    output = 5.0 + step + np.interp(time, knots, levels)
+    output = 5.0 + slope * time + step + np.interp(time, knots, levels)
     sense = 0.2 + np.interp(time, [2.5e-3, 2.52e-3], [0.0, 0.05])
     return time, output, sense
 
@@ -263,6 +263,45 @@ def test_cmrr_command(tmp_path):
                       "--step", "0.1", "--gain", "100", "--current", "v(sense)", "--current-scale", "1e-6")
     assert figure(result, "cmrr_db") == pytest.approx(100, abs=1e-4)
     assert figure(result, "current_shift_na") == pytest.approx(50, rel=1e-6)
+    assert figure(result, "drift_uv") == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("slope", [0.05, -0.05])
+def test_drift_of_known_slope(slope):
+    time, output, sense = cmrr_record(0.0, slope)
+    assert measure.window_slope(time, output, CHOPPER, 0.4e-3, 2.4e-3) == pytest.approx(slope, rel=1e-6)
+    # 50 uV/ms at the output over 2.2 ms is 1.1 uV at the input
+    assert measure.drift_uv(slope, 2.2e-3, 100) == pytest.approx(1.1 * np.sign(slope), rel=1e-12)
+    with pytest.raises(MeasureError, match="two whole periods"):
+        measure.window_slope(time, output, CHOPPER, 0.4e-3, 0.4e-3 + 1 / CHOPPER)
+
+
+@pytest.mark.parametrize("slope", [0.05, -0.05])
+def test_cmrr_command_drift(tmp_path, slope):
+    time, output, sense = cmrr_record(0.0, slope)
+    write_record(tmp_path / "cmrr.txt", "time", time,
+                 {"v(outp)": 1.65 + output / 2, "v(outn)": 1.65 - output / 2})
+    result = run_post(tmp_path, "cmrr", "--file", "cmrr.txt", "--out", "v(outp)", "--ref", "v(outn)",
+                      "--before", "0.4e-3", "--after", "2.6e-3", "--frequency", "20e3", "--periods", "40",
+                      "--step", "0.1", "--gain", "100")
+    drift = figure(result, "drift_uv")
+    assert drift == pytest.approx(1.1 * np.sign(slope), rel=1e-6)
+    # with no step, the drift is the whole reading of the two windows
+    assert figure(result, "cmrr_db") == pytest.approx(20 * math.log10(0.1 / (abs(drift) * 1e-6)), abs=1e-3)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("absent.txt", "missing file"),
+    ("garbled.txt", "not numeric"),
+    ("short.txt", "record ends"),
+])
+def test_cmrr_command_failures(tmp_path, case, message):
+    for name in os.listdir(CASES):
+        shutil.copy(os.path.join(CASES, name), tmp_path / name)
+    result = run_post(tmp_path, "cmrr", "--file", case, "--out", "v(outp)", "--ref", "v(outn)",
+                      "--before", "0.4e-3", "--after", "2.6e-3", "--frequency", "20e3", "--periods", "40",
+                      "--step", "0.1", "--gain", "100")
+    assert_fails(result, message)
 
 
 def test_results_that_are_not_finite_fail(tmp_path):

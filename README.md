@@ -50,7 +50,15 @@ All figures below come from the schematic view (no layout is drawn yet), simulat
 
 Several whole-circuit transients stop in ngspice with "timestep too small" at a chopper edge or in their held start, so those runs give no figure; `doc/design_notes.md` section 5 describes the search so far. Every open item is listed in `signoff/pending`, and the verdict of this first circuit is SIGNOFF OPEN, not a sign-off.
 
-## 4 Use
+## 4 Transient benches
+
+Every chopped transient starts from the chopped amplifier's own settled point (`benches/settled_start.ngs`). The servo first settles on a 1 nF capacitor, for 3 ms with the clock held in phase 2 and then for 2.25 ms with it running, and the voltage it reaches is carried onto the 1 µF part. The measured run holds the clock in phase 2 for its first millisecond, with C_HP started that much off its target that this start brings it onto the running point, and its first window opens 1.1 ms after the clock starts. The cmrr bench prints `drift_uv`, the input-referred change that the first window's own slope gives over the 2.5 ms between the window centres. The project's rows `cmrr_drift` (every mismatch sample) and `cmrr_drift_nominal` (tt without mismatch) in `signoff/jolt_lead.toml` hold it within ±0.1 µV. `doc/design_notes.md` section 10 describes the method and the error that it removes.
+
+Every deck sets `cshunt=1e-15`, a 1 fF capacitor from each node to ground, which is less than the wiring of any real net. It damps Newton's method at nodes that have almost no capacitance of their own while a transient starts from zero or a chopper switches, where the hv MOS models otherwise overflow to NaN and the run stops. @@FLOORTABLE@@
+
+The fixture also carries a pulse source 1 ns behind the clock, loaded by a resistor only. ngspice now and then leaves out the breakpoint at the end of a clock edge, and without this source one time step then crosses the whole edge, which is where the runs of the first circuit stopped (`doc/design_notes.md` section 5).
+
+## 5 Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a verdict of SIGNOFF PASS, the last line of `signoff run`, is signed off; SIGNOFF OPEN means that every failing item stands on the pending list, `signoff/pending`.
 
@@ -64,7 +72,7 @@ The tests, the measurement scripts' unit tests and then `signoff run` on each co
 
 One bench at one corner is `make bench BENCH=ripple CORNER=ss_3v0_0c`. The records kept outside CI are `make cmrr-zero-step` and `make held-points`.
 
-## 5 Files
+## 6 Files
 
 | Path | Contents |
 |---|---|

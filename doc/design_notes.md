@@ -22,11 +22,23 @@ The core's branch sources carried 1.79 µA instead of 2 µA, and the folding sin
 
 With the first servo draft the held operating point put both buffers at VDD and the core's sources at 3.1 V. The buffers' NMOS input pairs had no headroom at the 0.7 V that the capacitor pins held before the CMFB had pulled them up, and the injection resistors then drove the core's sources up, which lifted SCM and with it the CMFB's reference. The servo now starts correctly from zero at every corner (its inputs and its CMFB range were reworked), and the held and start-up runs show the common mode of the capacitor pins settle on SCM.
 
-## 5 Transient timestep failures at clock edges
+## 5 Transient stops at clock edges
 
-Transients of the whole circuit stopped with "timestep too small" at a chopper edge, at times from 0.28 ms to 5.5 ms depending on the run, and ngspice named the first free node of the netlist (IBIAS, or VREF once IBIAS was decoupled). Relaxing or tightening the tolerances, the trapezoidal method, KLU, shorter steps, ideal resistors, another bias topology and decoupled bias lines each moved the failing edge without removing it. The phase generator with its five choppers ran 10 ms alone, and the servo with its choppers 5 ms, so the failure needed the whole circuit.
+Transients of the whole circuit stopped with "timestep too small" at a clock edge, at times from 0.28 ms to 5.5 ms depending on the run, and ngspice named the first node of the netlist (IBIAS, or VREF once IBIAS was decoupled). Tolerances, the integration method, KLU, shorter steps, ideal resistors, another bias topology and decoupled bias lines each moved the failing edge without removing it. A capacitance floor on every node (`cshunt`) of 100 fF made most runs finish, but 4 of 16 ripple runs, 5 of 16 cmrr runs and the offset_tone run at tt still stopped in the first CI run.
 
-The cause was nodes with no capacitance of their own. A 1 fF floor on every node (`cshunt=1e-15`) still failed at 1.3 ms, a 10 fF floor (`cshunt=1e-14`) ran the cmrr, ripple, idd, start-up and held-point benches but stopped the function bench at 0.45 ms, and 30 fF and 100 fF floors both ran the function bench through. Every bench now sets `method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 rshunt=1e11 cshunt=1e-13`. The 100 fF floor is of the order of a routed net's wiring capacitance, although short local nets will have less; it lowers the folded-node excursion at the chopper edges from 74 mV to 28 mV at tt, so that figure depends on it, and the 100 GΩ shunt is about ten times the integrator's output resistance on C_HP. The NAND stack midpoints of the phase generator also carry 5 fF of estimated wire each, and the bias cell's gate lines 10 pF and 5 pF of decoupling, both added during the search.
+The search used the offset_tone deck at tt, whose -50 mV run stopped at 0.35 ms, the start of a rising clock edge, in every repeat of the same deck (also with glibc's `MALLOC_PERTURB_` set, so it is not a memory fault). With `set ngdebug` ngspice reported the node as NaN at every attempted step, from 50 ns down to 6·10⁻¹⁹ s, and the node it names is only the first one that its convergence test reads. A debugging shim loaded ahead of the kit's OSDI libraries (not part of the project) then printed every device evaluation whose terminals left the rails or whose currents were NaN. The first one came 50 ns after the start of the edge. That step is a tenth of the 0.5 µs maximum step, which is what ngspice takes after a breakpoint when the next breakpoint is far away: the breakpoint at the end of the 20 ns edge was missing from its list at this edge, so the step crossed the whole edge in one Newton solve. In that solve the phase generator's input inverter output went to -23.6 V, the servo chopper and buffer nodes to +46 V, and the hv MOS models (PSP 103 compiled by OpenVAF, which applies no voltage limiting) returned NaN. No smaller step converged after that, which fits a retry that starts from the NaN iterate.
+
+The fault is therefore in the step across an unresolved clock edge, not in a node without capacitance. A floor only made Newton more nearly linear, so the divergence became rarer. The fixture now has a second pulse source, 1 ns behind the clock and loaded by a resistor only, whose own breakpoints lie inside every clock edge, so a lost breakpoint of the clock limits the next step to 0.1 ns. With it the failing deck runs to its end with a 100 fF floor, with 10 fF and with none, and the 100 fF floor was taken out of every deck. The following table gives the offset_tone figures of the three runs (tt, schematic, the bench's deck run by hand with the floor changed).
+
+| Floor | gain_shift_db at +50 mV | gain_shift_db at -50 mV | CPU time |
+|---|---|---|---|
+| 100 fF | 0.000882 | 0.003717 | 618 s |
+| 10 fF | 0.000877 | 0.003659 | 731 s |
+| none | 0.000856 | 0.003644 | 753 s |
+
+The same divergence remained in two other places once the edges were covered, both in mismatch samples with no floor at all. Starts from zero (ngspice's transient operating point, `optran`, with 0.5 µs steps) stopped in 3 of 16 ripple samples and in 2 of 10 cmrr samples at tt, with the phase generator's output lines at ±115 V in the first diverging iteration. In one cmrr sample the servo buffers' self-cascode midpoints (the loads' and tails' inner nodes) reached 65 V to 237 V in the iteration after a chopper edge, about 46 ns after the clock. Every start from zero now runs 0.2 ms in 0.05 µs steps, and the rest of the settling is done with the clock held, which costs little, and every deck keeps a 1 fF floor (`cshunt=1e-15`), less than the wiring of any real net. With both, the 16 ripple samples at tt and the nominal runs of every transient bench ran to their end; with a tenth of the floor, the idd and offset_tone benches at tt stopped in a start from zero taken in 0.1 µs steps.
+
+The NAND stack midpoints of the phase generator keep their 5 fF of estimated wire, and the bias cell keeps its 10 pF and 5 pF of gate-line decoupling, which were added during the first search and now only filter the bench source.
 
 ## 6 Probes inside the leaves
 
@@ -43,3 +55,20 @@ The first whole circuit gave 90.1 nV/√Hz at ss_3v0_0c and 70 °C, above the 90
 ## 9 Loops that share the divider midpoint
 
 The output CMFB senses the gain divider's midpoint, which also feeds the taps, and through them the feedback pair closes a weak positive common-mode loop (a return ratio of 1.5·10⁻⁵ with the CMFB closed). With the CMFB broken at its input, that second loop has the whole OTA's common-mode gain and its return ratio reaches one, so Tian's result at either break point is degenerate below a few kilohertz and starts near 180°. The stability bench therefore prints the current-feedback loop from 100 Hz up, where the servo no longer takes its gain away, and leaves these two common-mode loops on the pending list until they are broken where their paths do not cross.
+
+## 10 Start of the chopped runs
+
+The first chopped runs started with C_HP at the mean of the two points that the servo holds with the clock stopped, and at tt without mismatch the cmrr bench's output drifted at 46 to 53 µV/ms through its windows, which reads as about 99 dB by itself. The held mean was not the cause. With the node floor of that time, at +50 mV of offset the running servo point lay 28.5 µV of C_HP above the held mean, 4.1 µV referred to the input, and at zero offset the two agreed within 0.001 µV. Without the floor the difference is -8 µV at +50 mV and +6 µV at -50 mV. The drift came from the measured run's own start, a 1 ms transient operating point that begins with every node at zero. While the integrator comes up, it moves the 1 µF part by -1.007 mV, which is -145 µV at the input or 14.5 mV at the output, and the servo then takes that back with its 0.32 s time constant.
+
+The break-before-make choppers interrupt the servo's injection during their dead time, and the mean injected current does fall with it, by 1,710 ppm at the nominal 67 ns. The running point moves only once the dead time is longer than the output chopper's overlap, as the following table shows (tt, +50 mV, schematic with the 100 fF node floor of that time, the settling run with the phase generator's delays changed by hand).
+
+| Variant | Timing | Mean injection against held | Running minus held point of C_HP |
+|---|---|---|---|
+| nominal | 67 ns dead time | -1,710 ppm | +28.9 µV |
+| dead time halved | 40 ns | -716 ppm | +29.7 µV |
+| dead time doubled | 122 ns | -4,618 ppm | -228 µV |
+| output overlap halved | 42 ns | -2,015 ppm | -70 µV |
+| switch charge halved in four choppers | 67 ns | -1,753 ppm | +30.5 µV |
+
+Every chopped run now starts in `benches/settled_start.ngs`. The servo first settles on 1 nF (time constant 0.32 ms), in a 4 ms transient operating point with the clock held in phase 2 and then for 2.25 ms with the clock running. The voltage on C_HP over the last five chopper periods is carried onto the 1 µF part. A trial of the measured run's own start gives the shift that this start puts on C_HP, and the initial condition is set that much the other way, so the run starts within a few microvolts of the settled point. The script ends the run with an error if the settling run stops early, if a measure fails, or if C_HP or the output still move between the last two groups of five periods. The tone of the function and offset_tone benches is off while the servo settles, because on 1 nF the servo follows it.
+
