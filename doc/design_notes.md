@@ -36,7 +36,18 @@ The fault is therefore in the step across an unresolved clock edge, not in a nod
 | 10 fF | 0.000877 | 0.003659 | 731 s |
 | none | 0.000856 | 0.003644 | 753 s |
 
-The same divergence remained in two other places once the edges were covered, both in mismatch samples with no floor at all. Starts from zero (ngspice's transient operating point, `optran`, with 0.5 µs steps) stopped in 3 of 16 ripple samples and in 2 of 10 cmrr samples at tt, with the phase generator's output lines at ±115 V in the first diverging iteration. In one cmrr sample the servo buffers' self-cascode midpoints (the loads' and tails' inner nodes) reached 65 V to 237 V in the iteration after a chopper edge, about 46 ns after the clock. Every start from zero now runs 0.2 ms in 0.05 µs steps, and the rest of the settling is done with the clock held, which costs little, and every deck keeps a 1 fF floor (`cshunt=1e-15`), less than the wiring of any real net. With both, the 16 ripple samples at tt and the nominal runs of every transient bench ran to their end; with a tenth of the floor, the idd and offset_tone benches at tt stopped in a start from zero taken in 0.1 µs steps.
+The same divergence remained in two other places once the edges were covered, both in mismatch samples with no floor at all. Starts from zero (ngspice's transient operating point, `optran`, with 0.5 µs steps) stopped in 3 of 16 ripple samples and in 2 of 10 cmrr samples at tt, with the phase generator's output lines at ±115 V in the first diverging iteration. In one cmrr sample the servo buffers' self-cascode midpoints (the loads' and tails' inner nodes) reached 65 V to 237 V in the iteration after a chopper edge, about 46 ns after the clock. Every start from zero now runs 0.2 ms in short fixed steps, the rest of the settling is done with the clock held, which costs little, and every deck keeps a 1 fF floor (`cshunt=1e-15`), less than the wiring of any real net.
+
+The step of those starts took three attempts, which the following table records. Each row gives the runs of the whole-circuit CI that stopped, or the five runs that had stopped in the second attempt, run again alone with the changed start (schematic, 1 fF floor).
+
+| Start from zero | Runs | Stopped or ended |
+|---|---|---|
+| 0.5 µs steps, no floor | 16 ripple and 10 cmrr samples at tt | 3 ripple and 2 cmrr samples, in the start |
+| 0.05 µs steps, 1 fF floor | all 47 transient benches of CI, cmrr windows 1.1 ms after the clock starts | 5 in a start: cmrr sample 13, idd at all three corners and offset_tone at tt |
+| 0.05 µs steps and a 0.1 ms supply ramp | the idd and offset_tone runs above | idd and offset_tone at tt at 3.875 ms, in a falling clock edge of the 1 nF settling run; idd at ff_3v6_70c ended by the held-point check (64.6 mV) |
+| 0.02 µs steps, now in the decks | the five runs above, then CI of e396dbc | none in a start; in CI the idd run at ss_3v0_0c at 3.42505 ms, 50 ns into a falling clock edge of the settling run |
+
+The stop at 3.42505 ms is not yet diagnosed. It repeats exactly, and the debugging shim, run on it, recorded iterates outside the rails (a node of the phase generator at -45.8 V) only at the first two edges after the clock starts, 3.000 and 3.025 ms, from which ngspice recovered; its 60-report limit was spent there, so it says nothing about the stop itself. With the settling run's maximum step cut to 0.2 µs, the same run got through its settling and its trial start, and the measured run then stopped at 1.47505 ms, again 50 ns into a falling clock edge, where the phase generator's delayed phases switch. The supply_current row is pending with this stop.
 
 The NAND stack midpoints of the phase generator keep their 5 fF of estimated wire, and the bias cell keeps its 10 pF and 5 pF of gate-line decoupling, which were added during the first search and now only filter the bench source.
 
@@ -70,5 +81,8 @@ The break-before-make choppers interrupt the servo's injection during their dead
 | output overlap halved | 42 ns | -2,015 ppm | -70 µV |
 | switch charge halved in four choppers | 67 ns | -1,753 ppm | +30.5 µV |
 
-Every chopped run now starts in `benches/settled_start.ngs`. The servo first settles on 1 nF (time constant 0.32 ms), in a 4 ms transient operating point with the clock held in phase 2 and then for 2.25 ms with the clock running. The voltage on C_HP over the last five chopper periods is carried onto the 1 µF part. A trial of the measured run's own start gives the shift that this start puts on C_HP, and the initial condition is set that much the other way, so the run starts within a few microvolts of the settled point. The script ends the run with an error if the settling run stops early, if a measure fails, or if C_HP or the output still move between the last two groups of five periods. The tone of the function and offset_tone benches is off while the servo settles, because on 1 nF the servo follows it.
+Every chopped run now starts in `benches/settled_start.ngs`. The servo first settles on 1 nF (time constant 0.32 ms), in a 0.2 ms transient operating point from zero and a transient to 3 ms, both with the clock held in phase 2, and then for 2.25 ms with the clock running. The voltage on C_HP over the last five chopper periods is carried onto the 1 µF part. A trial of the measured run's own start gives the shift that this start puts on C_HP, and the initial condition is set that much the other way, so the run starts within a few microvolts of the settled point. The script ends the run with an error if the settling run stops early, if a measure fails, or if C_HP or the output still move between the last two groups of five periods. The tone of the function and offset_tone benches is off while the servo settles, because on 1 nF the servo follows it.
 
+When the clock starts, the output moves from the held point to the chopped one with a time constant of about 0.13 ms, by an amount that follows the sample's offset. In the first run of the settled start, whose cmrr windows opened 1.1 ms after the clock started, this tail was still about 68 µV at the output of mismatch sample 3 when the first window opened, and `drift_uv` ranged from -0.343 µV to +0.131 µV over the samples, seven of them outside ±0.1 µV. Without mismatch it gave -0.011 µV. The cmrr windows now open 1.6 ms after the clock starts, about four more time constants, and the common-mode step comes 0.5 ms later, at 4.6 ms; the other benches keep their 1.1 ms.
+
+The start step also moves the settling on 1 nF. With 0.05 µs starts, all 15 cmrr samples that got past their start passed the settled start's check; with 0.02 µs starts, in CI of e396dbc, seven of 16 samples and the ff_3v6_70c run without mismatch failed it, with C_HP moving 41 to 65 µV between the last two groups of five periods (bar 40 µV) or the output 1.07 to 1.32 mV (bar 1 mV). At a time constant of 0.32 ms, 2.25 ms of running clock should leave far less than that, so a slower part of the settling, which depends on the state that the start leaves, is still unexplained. The cmrr, cmrr_corners and cmrr_drift rows are pending with it.
