@@ -33,28 +33,47 @@ The top cell `jolt_lead` (`circuits/jolt_lead.spice`) has the following pins.
 
 ## 3 Results
 
-All figures below come from the schematic view (no layout is drawn yet), simulated with junction areas and estimated wire loads, in one `signoff run signoff/jolt_lead.toml` of CI on 8 cores (1564 s including the unit tests). The following table gives each row of the specification with its figure at the three corners; the limits are the specification's.
+All figures below come from the schematic view (no layout is drawn yet), simulated with junction areas and estimated wire loads, in one run of `.ci/run` on a fresh clone of commit e396dbc on 8 cores; `signoff run signoff/jolt_lead.toml` took 2977 s of it and the whole of CI 3032 s, above the 30-minute budget. The following table gives each row of the specification with its figure at the three corners; the limits are the specification's.
 
 | Row | Limit | tt | ss_3v0_0c | ff_3v6_70c | State |
 |---|---|---|---|---|---|
 | Gain at 100 Hz, held phases (dB) | 39.7 to 40.3 | 39.96 | 39.96 | 39.95 | met |
-| Input noise at 20 kHz, 0 / 70 °C (nV/√Hz), an estimate from .noise | at most 90 | 68.0 / 78.3 | 69.9 / 80.7 | 66.4 / 76.0 | met; stretch (70) missed at 70 °C |
-| Ripple at 20 kHz, 16 mismatch samples (mVpp) | at most 100 | 0.15 to 47.5 in 12 runs; 4 runs stop | mismatch runs at tt only | | pending |
-| CMRR, 16 mismatch samples (dB) | at least 100 | 99.03 to 100.59 in 11 runs; 5 runs stop | mismatch runs at tt only | | missed, pending |
-| Gain shift at ±50 mV offset (dB) | ±0.5 | run stops | +0.0014 / +0.0043 | −0.0001 / +0.0027 | pending |
-| Supply current at 3.3 V, 27 °C, +50 mV offset (µA) | at most 26 | 25.42 | 25.18 | 25.70 | met |
+| Input noise at 20 kHz, 0 / 70 °C (nV/√Hz), an estimate from .noise | at most 90 | 68.1 / 78.5 | 70.0 / 80.9 | 66.5 / 76.3 | met; stretch (70) missed at 70 °C |
+| Ripple at 20 kHz, 16 mismatch samples (mVpp) | at most 100 | 0.16 to 47.4, all 16 finish | mismatch runs at tt only | | met |
+| CMRR, 16 mismatch samples (dB) | at least 100 | 109.1 to 114.3 in 9 runs; 7 stop in the settled start's check | mismatch runs at tt only | | pending |
+| CMRR without mismatch (dB) | at least 100 | 110.65 | 106.76 | stops in the settled start's check | pending |
+| `drift_uv`, 16 samples / without mismatch (µV) | ±0.1 (project rows) | −0.001 to +0.059 in 9 runs / +0.048 | +0.037 without mismatch | stops in the settled start's check | pending |
+| Gain shift at ±50 mV offset (dB) | ±0.5 | +0.0020 / +0.0020 | +0.0027 / +0.0027 | +0.0011 / +0.0011 | met |
+| Supply current at 3.3 V, 27 °C, +50 mV offset (µA) | at most 26 | 25.21 | run stops | 25.48 | pending |
 | Whole-circuit gain, 2 mVpp 100 Hz tone (dB) | 39.5 to 40.5 | 39.96 | 39.96 | 39.95 | met |
-| Smallest phase margin of the printed loops (deg) | at least 45 | 60.2 | 59.5 | 61.8 | met; the output CMFB and tap common-mode loops are not printed |
+| Smallest phase margin of the printed loops (deg) | at least 45 | 61.2 | 60.5 | 62.8 | met; the output CMFB and tap common-mode loops are not printed |
 | Servo start-up from a 10 µs supply ramp (ms) | at most 2 | 0.46 | 0.46 | 0.45 | met |
 | Model against transistors at 100 Hz (dB) | ±0.2 | | | | model not built |
 
-Several whole-circuit transients stop in ngspice with "timestep too small" at a chopper edge or in their held start, so those runs give no figure; `doc/design_notes.md` section 5 describes the search so far. Every open item is listed in `signoff/pending`, and the verdict of this first circuit is SIGNOFF OPEN, not a sign-off.
+CI ran 47 transient benches of the whole circuit (ripple 16, cmrr 19, function 3, offset_tone 3, idd 3, startup 3). 38 of them ran to their end and gave their figures. Eight cmrr runs (samples 1, 3, 8, 9, 10, 12 and 16, and ff_3v6_70c without mismatch) were ended by the settled start's own check, because C_HP still moved 41 to 65 µV (bar 40 µV) or the output 1.07 to 1.32 mV (bar 1 mV) between the last two groups of five periods on 1 nF, so they have no figure. The idd run at ss_3v0_0c stopped in ngspice with "timestep too small" at 3.42505 ms, 50 ns into a falling clock edge of the servo's settling run, a stop not yet diagnosed (`doc/design_notes.md` section 5). That run of CI ended in SIGNOFF FAIL, because the cmrr, cmrr_corners, cmrr_drift and supply_current rows were not yet on the pending list. They are now, with the figures above, and CI has not been run again since. Every open item is listed in `signoff/pending`, which CI prints; the verdict of this circuit is not a sign-off.
 
 ## 4 Transient benches
 
-Every chopped transient starts from the chopped amplifier's own settled point (`benches/settled_start.ngs`). The servo first settles on a 1 nF capacitor, for 3 ms with the clock held in phase 2 and then for 2.25 ms with it running, and the voltage it reaches is carried onto the 1 µF part. The measured run holds the clock in phase 2 for its first millisecond, with C_HP started that much off its target that this start brings it onto the running point, and its first window opens 1.1 ms after the clock starts. The cmrr bench prints `drift_uv`, the input-referred change that the first window's own slope gives over the 2.5 ms between the window centres. The project's rows `cmrr_drift` (every mismatch sample) and `cmrr_drift_nominal` (tt without mismatch) in `signoff/jolt_lead.toml` hold it within ±0.1 µV. `doc/design_notes.md` section 10 describes the method and the error that it removes.
+Every chopped transient starts from the chopped amplifier's own settled point (`benches/settled_start.ngs`). The servo first settles on a 1 nF capacitor, for 3 ms with the clock held in phase 2 and then for 2.25 ms with it running, and the voltage it reaches is carried onto the 1 µF part. The measured run holds the clock in phase 2 for its first millisecond, with C_HP started that much off its target that this start brings it onto the running point, and its first window opens 1.1 ms after the clock starts, 1.6 ms in the cmrr bench. The cmrr bench prints `drift_uv`, the input-referred change that the first window's own slope gives over the 2.5 ms between the window centres. The project's rows `cmrr_drift` (every mismatch sample) and `cmrr_drift_nominal` (tt without mismatch) in `signoff/jolt_lead.toml` hold it within ±0.1 µV. `doc/design_notes.md` section 10 describes the method and the error that it removes.
 
-Every deck sets `cshunt=1e-15`, a 1 fF capacitor from each node to ground, which is less than the wiring of any real net. It damps Newton's method at nodes that have almost no capacitance of their own while a transient starts from zero or a chopper switches, where the hv MOS models otherwise overflow to NaN and the run stops. @@FLOORTABLE@@
+Every deck sets `cshunt=1e-15`, a 1 fF capacitor from each node to ground, which is less than the wiring of any real net. It damps Newton's method at nodes that have almost no capacitance of their own while a transient starts from zero or a chopper switches, where the hv MOS models otherwise overflow to NaN and the run stops. 
+
+The following table compares every transient figure at tt without mismatch with the 1 fF floor and with a tenth of it. The 1 fF column comes from the CI run of e396dbc, except ripple, whose CI rows run mismatch samples only, from `signoff sim signoff/jolt_lead.toml ripple --corner tt --samples 0` of the same commit; the 0.1 fF column comes from the same `signoff sim` of each bench on a copy of that commit with `cshunt=1e-16` in every deck. All are schematic figures.
+
+| Figure at tt | 1 fF | 0.1 fF |
+|---|---|---|
+| cmrr, `cmrr_db` (dB) | 110.649 | 110.515 |
+| cmrr, `drift_uv` (µV) | +0.0482 | +0.0463 |
+| cmrr, `current_shift_na` (nA) | 0.1159 | 0.1163 |
+| function, gain (dB) | 39.9597 | 39.9597 |
+| function, folded-node excursion, both nodes (mV) | 72.64 / 72.72 | 73.73 / 73.81 |
+| ripple, `ripple_mvpp` (mVpp) | 2.4·10⁻⁷ | 1.4·10⁻⁷ |
+| ripple, folded-node excursion (mV) | 72.67 | 73.76 |
+| offset_tone, gain shift at +50 / −50 mV (dB) | +0.002016 / +0.002001 | +0.002014 / +0.001995 |
+| idd, supply current (µA) | 25.206 | 25.204 |
+| startup, servo start-up (ms) | 0.45564 | 0.45557 |
+
+The floor moves the folded-node excursion by 1.1 mV (1.5 %) and the CMRR figure by 0.13 dB, about 5 nV between the windows at the input, and every other figure by less than 0.1 %. The ripple figure without mismatch is below a nanovolt in both columns, which is numerical noise.
 
 The fixture also carries a pulse source 1 ns behind the clock, loaded by a resistor only. ngspice now and then leaves out the breakpoint at the end of a clock edge, and without this source one time step then crosses the whole edge, which is where the runs of the first circuit stopped (`doc/design_notes.md` section 5).
 
