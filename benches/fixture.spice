@@ -50,5 +50,18 @@ VCLK      CLKS    0       pulse({vdd*clock_low} {vdd*clock_high} {clock_start} 2
 VEDGE     EDGE    0       pulse(0 1 {clock_start+1n} 20n 20n 24.98u 50u)
 REDGE     EDGE    0       1k
 
+* The phase generator's delayed phases switch 43 to 60 ns after each clock
+* edge over the corners, and the chopper lines and the servo chopper's nodes
+* swing with them. A time step of 7 ns across them let Newton diverge to
+* NaN at ss, so these sources, in series, put a breakpoint every 5 ns from
+* 20 to 115 ns. They are idle while the clock is held. A repeating PWL
+* source would be one line, but ngspice drops some of its breakpoints.
+VCOMB1    COMB1   0       pulse(0 1 {clock_start+20n+10*(1-abs(clock_high-clock_low))} 5n 5n 5n 25u)
+VCOMB2    COMB2   COMB1   pulse(0 1 {clock_start+40n+10*(1-abs(clock_high-clock_low))} 5n 5n 5n 25u)
+VCOMB3    COMB3   COMB2   pulse(0 1 {clock_start+60n+10*(1-abs(clock_high-clock_low))} 5n 5n 5n 25u)
+VCOMB4    COMB4   COMB3   pulse(0 1 {clock_start+80n+10*(1-abs(clock_high-clock_low))} 5n 5n 5n 25u)
+VCOMB5    COMB5   COMB4   pulse(0 1 {clock_start+100n+10*(1-abs(clock_high-clock_low))} 5n 5n 5n 25u)
+RCOMB     COMB5   0       1k
+
 
 XDUT      VINP VINN VOUTP VOUTN VREF IBIAS CLK CHPP CHPN VDD 0 jolt_lead

@@ -3,8 +3,9 @@
 * ============================================================================
 .include circuits/jolt_lead.spice
 .include benches/fixture.spice
-.param hold=0 chp_hold=0 chp=1u clock_low=0 clock_high=1 supply_start=1 clock_start=0
-.param chpp_start=0 chpn_start=0 offset=0 tone=2m frequency=500 tone_on=1
+.include benches/join.spice
+.param hold=0 chp_hold=0 chp=1n chp_join=999n join_time=5.3m supply_start=1
+.param clock_low=0 clock_high=1 clock_start=3m offset=0 tone=2m frequency=500
 
 * ----------------------------------------------------------------------------
 * Stimulus
@@ -12,10 +13,10 @@
 VCM       CM      0       {vdd/2}
 VOFFSETP  OFFP    CM      {offset/2}
 VOFFSETN  OFFN    CM      {-offset/2}
-VTONEP    VINPS   OFFP    sin(0 {tone_on*tone/2} {frequency})
-VTONEN    VINNS   OFFN    sin(0 {-tone_on*tone/2} {frequency})
+* The tone starts at the join, since the servo on 1 nF follows 500 Hz.
+VTONEP    VINPS   OFFP    sin(0 {tone/2} {frequency} {join_time})
+VTONEN    VINNS   OFFN    sin(0 {-tone/2} {frequency} {join_time})
 
-.ic v(chpp)={chpp_start} v(chpn)={chpn_start}
 .save v(voutp) v(voutn) v(chpp) v(chpn) v(vinp) v(vinn)
 .option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
 
@@ -31,14 +32,9 @@ foreach offset_value 0 0.05 -0.05
   if $offset_value < 0
     set case = negative
   end
-  * as in the function bench, each run starts from its settled point,
-  * found with the tone off
-  alterparam tone_on = 0
+  * one tone period from 0.5 ms after the join
+  set run_end = 7.8m
   source benches/settled_start.ngs
-  alterparam tone_on = 1
-  reset
-  optran 0 0 0 0.02u 0.2m 0
-  tran 0.5u 4.1m
   wrdata offset_{$case}.txt v(voutp) v(voutn) v(vinp) v(vinn)
 end
 .endc

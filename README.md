@@ -54,11 +54,11 @@ CI ran 47 transient benches of the whole circuit (ripple 16, cmrr 19, function 3
 
 ## 4 Transient benches
 
-Every chopped transient starts from the chopped amplifier's own settled point (`benches/settled_start.ngs`). The servo first settles on a 1 nF capacitor, for 3 ms with the clock held in phase 2 and then for 2.25 ms with it running, and the voltage it reaches is carried onto the 1 µF part. The measured run holds the clock in phase 2 for its first millisecond, with C_HP started that much off its target that this start brings it onto the running point, and its first window opens 1.1 ms after the clock starts, 1.6 ms in the cmrr bench. The cmrr bench prints `drift_uv`, the input-referred change that the first window's own slope gives over the 2.5 ms between the window centres. The project's rows `cmrr_drift` (every mismatch sample) and `cmrr_drift_nominal` (tt without mismatch) in `signoff/jolt_lead.toml` hold it within ±0.1 µV. `doc/design_notes.md` section 10 describes the method and the error that it removes.
+Every chopped transient starts from the chopped amplifier's own settled point (`benches/settled_start.ngs`). The servo first settles on the 1 nF part of C_HP, for 3 ms with the clock held in phase 2 and then for 2.25 ms with it running. The run stops there and checks that C_HP and the output have stopped moving. The other 999 nF (`benches/join.spice`), shorted until then, is set in series with a source at the settled voltage and joins the pins at 5.3 ms, so the same run goes on with 1 µF from the settled point. Tones and the common-mode step begin at the join or later, and every window opens 0.5 ms after it. The cmrr bench prints `drift_uv`, the input-referred change that the first window's own slope gives over the 2.5 ms between the window centres. The project's rows `cmrr_drift` (every mismatch sample) and `cmrr_drift_nominal` (tt without mismatch) in `signoff/jolt_lead.toml` hold it within ±0.1 µV. `doc/design_notes.md` section 10 describes the method and the error that it removes.
 
 Every deck sets `cshunt=1e-15`, a 1 fF capacitor from each node to ground, which is less than the wiring of any real net. It damps Newton's method at nodes that have almost no capacitance of their own while a transient starts from zero or a chopper switches, where the hv MOS models otherwise overflow to NaN and the run stops. 
 
-The following table compares every transient figure at tt without mismatch with the 1 fF floor and with a tenth of it. The 1 fF column comes from the CI run of e396dbc, except ripple, whose CI rows run mismatch samples only, from `signoff sim signoff/jolt_lead.toml ripple --corner tt --samples 0` of the same commit; the 0.1 fF column comes from the same `signoff sim` of each bench on a copy of that commit with `cshunt=1e-16` in every deck. All are schematic figures.
+The following table compares every transient figure at tt without mismatch with the 1 fF floor and with a tenth of it, on the benches of commit e396dbc, which carried the settled voltage into a second run. The 1 fF column comes from the CI run of e396dbc, except ripple, whose CI rows run mismatch samples only, from `signoff sim signoff/jolt_lead.toml ripple --corner tt --samples 0` of the same commit; the 0.1 fF column comes from the same `signoff sim` of each bench on a copy of that commit with `cshunt=1e-16` in every deck. All are schematic figures.
 
 | Figure at tt | 1 fF | 0.1 fF |
 |---|---|---|
@@ -75,7 +75,7 @@ The following table compares every transient figure at tt without mismatch with 
 
 The floor moves the folded-node excursion by 1.1 mV (1.5 %) and the CMRR figure by 0.13 dB, about 5 nV between the windows at the input, and every other figure by less than 0.1 %. The ripple figure without mismatch is below a nanovolt in both columns, which is numerical noise.
 
-The fixture also carries a pulse source 1 ns behind the clock, loaded by a resistor only. ngspice now and then leaves out the breakpoint at the end of a clock edge, and without this source one time step then crosses the whole edge, which is where the runs of the first circuit stopped (`doc/design_notes.md` section 5).
+The fixture also carries pulse sources, loaded by resistors only, that put breakpoints inside every clock edge and every 5 ns from 20 to 115 ns after it, where the phase generator's delayed phases switch. Without them one time step now and then crosses a whole edge, Newton's method diverges and the hv MOS models return NaN, from which ngspice does not recover. This is where the runs of the first circuit stopped (`doc/design_notes.md` section 5).
 
 ## 5 Use
 
