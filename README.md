@@ -33,24 +33,24 @@ The top cell `jolt_lead` (`circuits/jolt_lead.spice`) has the following pins.
 
 ## 3 Results
 
-All figures below come from the schematic view (no layout is drawn yet), simulated with junction areas and estimated wire loads, in one run of `.ci/run` on a fresh clone of commit e396dbc on 8 cores; `signoff run signoff/jolt_lead.toml` took 2977 s of it and the whole of CI 3032 s, above the 30-minute budget. The following table gives each row of the specification with its figure at the three corners; the limits are the specification's.
+All figures below come from the schematic view (no layout is drawn yet), simulated with junction areas and estimated wire loads, in one run of `.ci/run` on a fresh clone of commit 0964818 with an empty HOME on 8 cores. `signoff run signoff/jolt_lead.toml` took 2206 s of it and the whole of CI 2268 s, above the 30-minute budget. The following table gives each row of the specification with its figure at the three corners; the limits are the specification's.
 
 | Row | Limit | tt | ss_3v0_0c | ff_3v6_70c | State |
 |---|---|---|---|---|---|
 | Gain at 100 Hz, held phases (dB) | 39.7 to 40.3 | 39.96 | 39.96 | 39.95 | met |
 | Input noise at 20 kHz, 0 / 70 °C (nV/√Hz), an estimate from .noise | at most 90 | 68.1 / 78.5 | 70.0 / 80.9 | 66.5 / 76.3 | met; stretch (70) missed at 70 °C |
-| Ripple at 20 kHz, 16 mismatch samples (mVpp) | at most 100 | 0.16 to 47.4, all 16 finish | mismatch runs at tt only | | met |
-| CMRR, 16 mismatch samples (dB) | at least 100 | 109.1 to 114.3 in 9 runs; 7 stop in the settled start's check | mismatch runs at tt only | | pending |
-| CMRR without mismatch (dB) | at least 100 | 110.65 | 106.76 | stops in the settled start's check | pending |
-| `drift_uv`, 16 samples / without mismatch (µV) | ±0.1 (project rows) | −0.001 to +0.059 in 9 runs / +0.048 | +0.037 without mismatch | stops in the settled start's check | pending |
+| Ripple at 20 kHz, 16 mismatch samples (mVpp) | at most 100 | 0.16 to 47.4 | mismatch runs at tt only | | met |
+| CMRR, 16 mismatch samples (dB) | at least 100 | 109.07 to 115.10 | mismatch runs at tt only | | met; stretch (110) missed in sample 16 |
+| CMRR without mismatch (dB) | at least 100 | 112.19 | 107.51 | 112.90 | met |
+| `drift_uv`, 16 samples / without mismatch (µV) | ±0.1 (project rows) | −0.0031 to +0.0044 / +0.0002 | +0.0007 without mismatch | +0.00004 without mismatch | met |
 | Gain shift at ±50 mV offset (dB) | ±0.5 | +0.0020 / +0.0020 | +0.0027 / +0.0027 | +0.0011 / +0.0011 | met |
-| Supply current at 3.3 V, 27 °C, +50 mV offset (µA) | at most 26 | 25.21 | run stops | 25.48 | pending |
+| Supply current at 3.3 V, 27 °C, +50 mV offset (µA) | at most 26 | 25.21 | 24.97 | 25.48 | met |
 | Whole-circuit gain, 2 mVpp 100 Hz tone (dB) | 39.5 to 40.5 | 39.96 | 39.96 | 39.95 | met |
 | Smallest phase margin of the printed loops (deg) | at least 45 | 61.2 | 60.5 | 62.8 | met; the output CMFB and tap common-mode loops are not printed |
 | Servo start-up from a 10 µs supply ramp (ms) | at most 2 | 0.46 | 0.46 | 0.45 | met |
 | Model against transistors at 100 Hz (dB) | ±0.2 | | | | model not built |
 
-CI ran 47 transient benches of the whole circuit (ripple 16, cmrr 19, function 3, offset_tone 3, idd 3, startup 3). 38 of them ran to their end and gave their figures. Eight cmrr runs (samples 1, 3, 8, 9, 10, 12 and 16, and ff_3v6_70c without mismatch) were ended by the settled start's own check, because C_HP still moved 41 to 65 µV (bar 40 µV) or the output 1.07 to 1.32 mV (bar 1 mV) between the last two groups of five periods on 1 nF, so they have no figure. The idd run at ss_3v0_0c stopped in ngspice with "timestep too small" at 3.42505 ms, 50 ns into a falling clock edge of the servo's settling run, a stop not yet diagnosed (`doc/design_notes.md` section 5). That run of CI ended in SIGNOFF FAIL, because the cmrr, cmrr_corners, cmrr_drift and supply_current rows were not yet on the pending list. They are now, with the figures above, and CI has not been run again since. Every open item is listed in `signoff/pending`, which CI prints; the verdict of this circuit is not a sign-off.
+CI ran 47 transient benches of the whole circuit (ripple 16, cmrr 19, function 3, offset_tone 3, idd 3, startup 3), and every one ran to its end and gave its figures. The verdict of that run was SIGNOFF FAIL, for one reason only: the cmrr, cmrr_corners, cmrr_drift and supply_current rows, now met, still stood on the pending list, and signoff fails a pending row under which nothing fails. They have been taken off it. The folded-node excursion at the chopper edges is 57.3 to 99.7 mV over the corners (72.6 and 72.8 mV at tt), above the 50 mV target of the plan's review. Every open item is listed in `signoff/pending`, which CI prints; the verdict of this circuit is not a sign-off.
 
 ## 4 Transient benches
 

@@ -86,3 +86,5 @@ The break-before-make choppers interrupt the servo's injection during their dead
 Every chopped run now starts in `benches/settled_start.ngs`. The servo first settles on the 1 nF part of C_HP (time constant 0.32 ms), in a 0.2 ms transient operating point from zero and a transient to 3 ms, both with the clock held in phase 2, and then for 2.25 ms with the clock running. The run then stops, and the script ends it with an error if it stopped early, if a measure failed, or if C_HP or the output still moved between the last two groups of five chopper periods. Otherwise it sets the source in series with the other 999 nF (`benches/join.spice`, shorted until then) to the mean of the last group, carried on its slope to the join, and resumes. At 5.3 ms that part joins the pins through 1 S, so the run goes on with 1 µF from the settled point, with no second start from zero. Any tone or common-mode step begins at the join or later, and every window opens 0.5 ms after it.
 
 A first version carried the voltage instead into a new run on 1 µF, with a trial of that run's own start to cancel the shift that the start put on C_HP. In CI of e396dbc it failed its settling check in seven of 16 cmrr samples and in the ff_3v6_70c run without mismatch, with C_HP moving 41 to 65 µV between the last two groups (bar 40 µV) or the output 1.07 to 1.32 mV (bar 1 mV). The cause was in the cmrr deck: its settling run kept the deck's common-mode step, at 4.6 ms, inside the settling checks, so the servo on 1 nF was still answering the step there, and the voltage that it carried belonged to the common mode after the step. In the earlier run with the cmrr windows 1.1 ms after the clock started, the step had come at 4.1 ms, also inside the settling, which would account for the drift of -0.343 to +0.131 µV seen then and put down at the time to a slow tail of the start. That run was not repeated. The cmrr deck held the step off during the settling, and the samples that had failed then passed (samples 1 to 3 at tt gave 111.3 to 112.5 dB, with a drift of -0.005 to +0.005 µV). The join replaced that version because it drops two starts from zero and a millisecond of held clock from every chopped run, which CI needed.
+
+A step limit of 2 µs in place of 0.5 µs was also tried for CI's duration, since the flat part of each half period needs no finer steps. At tt it moved the ripple of two samples by 0.3 % and CMRR by 0.001 dB, and made ripple and cmrr runs about a fifth faster. In CI, though, 5 of the first 57 runs (cmrr sample 11 and ss_3v0_0c, ripple sample 14, function and offset_tone at ss_3v0_0c) stopped 46 to 157 µs into the held start with "timestep too small", where the amplifier is still coming up from the transient operating point, so that CI run was stopped and the decks keep the 0.5 µs limit.
