@@ -50,7 +50,7 @@ All figures below come from the schematic view (no layout is drawn yet), simulat
 | Servo start-up from a 10 µs supply ramp (ms) | at most 2 | 0.46 | 0.46 | 0.45 | met |
 | Model against transistors at 100 Hz (dB) | ±0.2 | | | | model not built |
 
-CI ran 47 transient benches of the whole circuit (ripple 16, cmrr 19, function 3, offset_tone 3, idd 3, startup 3), and every one ran to its end and gave its figures. The verdict of that run was SIGNOFF FAIL, for one reason only: the cmrr, cmrr_corners, cmrr_drift and supply_current rows, now met, still stood on the pending list, and signoff fails a pending row under which nothing fails. They have been taken off it. The folded-node excursion at the chopper edges is 57.3 to 99.7 mV over the corners (72.6 and 72.8 mV at tt), above the 50 mV target of the plan's review. Every open item is listed in `signoff/pending`, which CI prints; the verdict of this circuit is not a sign-off.
+CI ran 47 transient benches of the whole circuit (ripple 16, cmrr 19, function 3, offset_tone 3, idd 3, startup 3), and every one ran to its end and gave its figures. The verdict of that run was SIGNOFF FAIL, for one reason only: the cmrr, cmrr_corners, cmrr_drift and supply_current rows, now met, still stood on the pending list, and signoff fails a pending row under which nothing fails. They have been taken off it, and CI of the next commit, 6140eca, on a fresh clone with an empty HOME, then ended SIGNOFF OPEN for both configurations, exit 0, in 2284 s, with every figure above unchanged. The folded-node excursion at the chopper edges is 57.3 to 99.7 mV over the corners (72.6 and 72.8 mV at tt), above the 50 mV target of the plan's review. Every open item is listed in `signoff/pending`, which CI prints; the verdict of this circuit is not a sign-off.
 
 ## 4 Transient benches
 
