@@ -2,7 +2,11 @@
 * join.spice      Rest of C_HP, joined after the servo settles
 * ============================================================================
 * Until join_time the servo runs on the fixture's CHP of 1 nF.
-* settled_start.ngs then sets VJOINED to the settled voltage, and CJOIN, shorted until then, joins
+* settled_start.ngs then sets VJOINED to the settled voltage, and CJOIN,
+* shorted until then, joins the pins in series with VJOINED, so the 1 uF in
+* all starts there. Once joined, the series source only offsets the voltage
+* that CJOIN holds.
+CJOIN, shorted until then, joins
 * the pins in series with VJOINED, so the 1 uF in all starts there. Once
 * joined, the series source only offsets the voltage that CJOIN holds.
 CJOIN     JOINP   JOINN   {chp_join}
