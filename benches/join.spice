@@ -6,9 +6,6 @@
 * shorted until then, joins the pins in series with VJOINED, so the 1 uF in
 * all starts there. Once joined, the series source only offsets the voltage
 * that CJOIN holds.
-CJOIN, shorted until then, joins
-* the pins in series with VJOINED, so the 1 uF in all starts there. Once
-* joined, the series source only offsets the voltage that CJOIN holds.
 CJOIN     JOINP   JOINN   {chp_join}
 VJOINED   JOINN   CHPN    dc 0
 VJOIN     JOIN    0       pwl(0 0 {join_time} 0 {join_time+100n} 1)
