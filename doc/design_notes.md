@@ -49,7 +49,7 @@ The step of those starts took three attempts, which the following table records.
 
 The stop at 3.42505 ms (idd at ss_3v0_0c, 3.3 V, 27 °C) repeats exactly, which made it the case for a second search. A shim loaded ahead of the kit's OSDI libraries (outside the project) wrapped each model's evaluation, recorded the instance whenever the evaluation raised a floating-point exception, and copied the solution vector at the start of every Newton iteration. Nothing raised an exception in the first 12.36 million evaluations. The last accepted point was 48.9 ns after the falling clock edge, with every node within its rails, while the phase generator's delayed lines (ph1_done, po2_made) were leaving ground on their RC edges. The next step, 7.4 ns long, crossed their switching. In its second iteration ph1_done and po2_made stood at 2.6 to 2.7 V, the overlapping line PO1 at -3.3 V and the servo chopper's output node SINN at 14.2 V. The iteration after that put the internal source of a servo chopper switch at 199 V, and 38 iterations later the iterates had grown to 1.6·10⁹ V in the servo buffers, the servo and sense choppers and the phase generator's drivers, and every model returned NaN. ngspice then cut the step eight-fold each time down to 6·10⁻¹⁹ s, each try starting from the NaN iterate.
 
-So the cause is the same as at the clock edges: one Newton solve across a switching event with a step far longer than the event, in models without voltage limiting, and no recovery once NaN is in the iterate. Here the event is not a source edge but the switching of the phase generator's delayed phases, which the phase generator alone with its line loads puts 43 to 60 ns after the clock edge over the three corners, and no breakpoint was there. The fixture now has five more pulse sources in series, loaded by a resistor, whose corners put a breakpoint every 5 ns from 20 to 115 ns after each clock edge while the clock runs. After each breakpoint ngspice takes a step of at most a tenth of the gap, and the steps grow to about 2 ns before the next one, so no step crosses those edges whole. They cost little, because ngspice had cut its steps short after the event anyway. A first version, one repeating PWL source, ran the stopped deck to its end in 6.1 min, against 6.0 min for the same deck with a 10 fF floor and no breakpoints, but ngspice left out some of its breakpoints after each repeat, so the decks use the pulse sources. With them the idd run at ss_3v0_0c runs to its end (24.97 µA).
+So the cause is the same as at the clock edges: one Newton solve across a switching event with a step far longer than the event, in models without voltage limiting, and no recovery once NaN is in the iterate. Here the event is not a source edge but the switching of the phase generator's delayed phases, which the phase generator alone with its line loads puts 43 to 60 ns after the clock edge over the three corners, and no breakpoint was there. The fixture now has five more pulse sources in series, loaded by a resistor, whose corners put a breakpoint every 5 ns from 20 to 115 ns after each clock edge while the clock runs. After each breakpoint ngspice takes a step of at most a tenth of the gap, and the steps grow to about 2 ns before the next one, so no step crosses those edges whole. They cost little, because ngspice had cut its steps short after the event anyway. A first version, one repeating PWL source, ran the stopped deck (run by hand, schematic) to its end in 6.1 min, against 6.0 min for the same deck with a 10 fF floor and no breakpoints, but ngspice left out some of its breakpoints after each repeat, so the decks use the pulse sources. With them the idd run at ss_3v0_0c runs to its end (24.97 µA on the schematic, CI run of 0964818).
 
 The NAND stack midpoints of the phase generator keep their 5 fF of estimated wire, and the bias cell keeps its 10 pF and 5 pF of gate-line decoupling, which were added during the first search and now only filter the bench source.
 
@@ -85,6 +85,6 @@ The break-before-make choppers interrupt the servo's injection during their dead
 
 Every chopped run now starts in `benches/settled_start.ngs`. The servo first settles on the 1 nF part of C_HP (time constant 0.32 ms), in a 0.2 ms transient operating point from zero and a transient to 3 ms, both with the clock held in phase 2, and then for 2.25 ms with the clock running. The run then stops, and the script ends it with an error if it stopped early, if a measure failed, or if C_HP or the output still moved between the last two groups of five chopper periods. Otherwise it sets the source in series with the other 999 nF (`benches/join.spice`, shorted until then) to the mean of the last group, carried on its slope to the join, and resumes. At 5.3 ms that part joins the pins through 1 S, so the run goes on with 1 µF from the settled point, with no second start from zero. Any tone or common-mode step begins at the join or later, and every window opens 0.5 ms after it.
 
-A first version carried the voltage instead into a new run on 1 µF, with a trial of that run's own start to cancel the shift that the start put on C_HP. In CI of e396dbc it failed its settling check in seven of 16 cmrr samples and in the ff_3v6_70c run without mismatch, with C_HP moving 41 to 65 µV between the last two groups (bar 40 µV) or the output 1.07 to 1.32 mV (bar 1 mV). The cause was in the cmrr deck: its settling run kept the deck's common-mode step, at 4.6 ms, inside the settling checks, so the servo on 1 nF was still answering the step there, and the voltage that it carried belonged to the common mode after the step. In the earlier run with the cmrr windows 1.1 ms after the clock started, the step had come at 4.1 ms, also inside the settling, which would account for the drift of -0.343 to +0.131 µV seen then and put down at the time to a slow tail of the start. That run was not repeated. The cmrr deck held the step off during the settling, and the samples that had failed then passed (samples 1 to 3 at tt gave 111.3 to 112.5 dB, with a drift of -0.005 to +0.005 µV). The join replaced that version because it drops two starts from zero and a millisecond of held clock from every chopped run, which CI needed.
+A first version carried the voltage instead into a new run on 1 µF, with a trial of that run's own start to cancel the shift that the start put on C_HP. In CI of e396dbc it failed its settling check in seven of 16 cmrr samples and in the ff_3v6_70c run without mismatch, with C_HP moving 41 to 65 µV between the last two groups (bar 40 µV) or the output 1.07 to 1.32 mV (bar 1 mV). The cause was in the cmrr deck: its settling run kept the deck's common-mode step, at 4.6 ms, inside the settling checks, so the servo on 1 nF was still answering the step there, and the voltage that it carried belonged to the common mode after the step. In the earlier run with the cmrr windows 1.1 ms after the clock started, the step had come at 4.1 ms, also inside the settling, which would account for the drift of -0.343 to +0.131 µV seen then and put down at the time to a slow tail of the start. That run was not repeated. The cmrr deck held the step off during the settling, and the samples that had failed then passed (samples 1 to 3 at tt gave 111.3 to 112.5 dB, with a drift of -0.005 to +0.005 µV, schematic, `signoff sim` of the cmrr bench with three samples on a copy of the working tree). The join replaced that version because it drops two starts from zero and a millisecond of held clock from every chopped run, which CI needed.
 
-A step limit of 2 µs in place of 0.5 µs was also tried for CI's duration, since the flat part of each half period needs no finer steps. At tt it moved the ripple of two samples by 0.3 % and CMRR by 0.001 dB, and made ripple and cmrr runs about a fifth faster. In CI, though, 5 of the first 57 runs (cmrr sample 11 and ss_3v0_0c, ripple sample 14, function and offset_tone at ss_3v0_0c) stopped 46 to 157 µs into the held start with "timestep too small", where the amplifier is still coming up from the transient operating point, so that CI run was stopped and the decks keep the 0.5 µs limit.
+A step limit of 2 µs in place of 0.5 µs was also tried for CI's duration, since the flat part of each half period needs no finer steps. At tt it moved the ripple of two samples by 0.3 % and CMRR by 0.001 dB (schematic, `signoff sim` of the ripple and cmrr benches on a copy of 948b9c5 with the changed limit), and made ripple and cmrr runs about a fifth faster. In CI, though, 5 of the first 57 runs (cmrr sample 11 and ss_3v0_0c, ripple sample 14, function and offset_tone at ss_3v0_0c) stopped 46 to 157 µs into the held start with "timestep too small", where the amplifier is still coming up from the transient operating point, so that CI run was stopped and the decks keep the 0.5 µs limit.
