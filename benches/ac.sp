@@ -12,7 +12,7 @@ VCM       CM      0       {vdd/2}
 VDIFF     VINPS   CM      dc 0 ac 1
 VZERO     VINNS   CM      0
 
-.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
+.option trtol=20 method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
 
 .control
 * Held operating points come from a 1 ms transient, because Newton's method

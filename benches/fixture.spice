@@ -19,7 +19,10 @@ RREF      VREFS   VREF    1k
 * ----------------------------------------------------------------------------
 * Off-chip servo capacitor and loads
 * ----------------------------------------------------------------------------
-CHP       CHPP    CHPN    {chp}
+CHP       CHPP    CHPSHIFT {chp}
+* zero unless settled_start.ngs gives it a step, which moves the voltage at
+* the C_HP pins without moving the charge of CHP
+VSHIFT    CHPSHIFT CHPN   pwl(0 0 1 0)
 * hold = 1 fixes the voltage across C_HP at chp_hold in an operating point
 RHOLD     CHPP    CHPHOLD {1e15*(1-hold)+1}
 VHOLD     CHPHOLD CHPN    {chp_hold}
@@ -40,7 +43,12 @@ RCLK      CLKS    CLK     1k
 * ----------------------------------------------------------------------------
 * clock_low = clock_high = 1 holds phase 1, both 0 hold phase 2. Otherwise
 * the clock sits in phase 2 until clock_start and runs from there.
-VCLK      CLKS    0       pulse({vdd*clock_low} {vdd*clock_high} {clock_start} 20n 20n 24.98u 50u)
+VCLK      CLKA    0       pulse({vdd*clock_low} {vdd*clock_high} {clock_start} 20n 20n 24.98u 50u)
+
+* zero unless settled_start.ngs gives it a waveform from 0 to 1, which adds
+* a held phase 1 ahead of clock_start
+EPHASE1   CLKS    CLKA    PHASE1  0       {vdd}
+VPHASE1   PHASE1  0       pwl(0 0 1 0)
 
 * ngspice now and then leaves out the breakpoint at the end of a clock edge,
 * and its next step of up to 50 ns then crosses the whole edge. Newton
@@ -63,5 +71,16 @@ VCOMB4    COMB4   COMB3   pulse(0 1 {clock_start+80n+10*(1-abs(clock_high-clock_
 VCOMB5    COMB5   COMB4   pulse(0 1 {clock_start+100n+10*(1-abs(clock_high-clock_low))} 5n 5n 5n 25u)
 RCOMB     COMB5   0       1k
 
+* The same breakpoints through the one edge of a held phase 1, which
+* settled_start.ngs places: every 5 ns from 1 to 121 ns after the edge.
+VONCE     ONCE    0       pulse(0 0 1 5n 5n 5n 20n 1)
+RONCE     ONCE    0       1k
+
+* The settled start takes steps of up to 2 us. In its first 0.4 ms the
+* amplifier is still coming up from the transient operating point, and such
+* steps let Newton diverge there, so this source puts a breakpoint every
+* microsecond until then.
+VGUARD    GUARD   0       pulse(0 1 0 1u 1u 1u 4u 100)
+RGUARD    GUARD   0       1k
 
 XDUT      VINP VINN VOUTP VOUTN VREF IBIAS CLK CHPP CHPN VDD 0 jolt_lead

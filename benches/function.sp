@@ -4,8 +4,8 @@
 .include circuits/jolt_lead.spice
 .include benches/fixture.spice
 .include benches/join.spice
-.param hold=0 chp_hold=0 chp=1n chp_join=999n join_time=5.3m supply_start=1
-.param clock_low=0 clock_high=1 clock_start=3m tone=2m frequency=100
+.param hold=0 chp_hold=0 chp=1n chp_join=999n join_time=7.6m supply_start=1
+.param clock_low=0 clock_high=1 clock_start=6.55m tone=2m frequency=100
 
 * ----------------------------------------------------------------------------
 * Stimulus
@@ -16,11 +16,11 @@ VTONEP    VINPS   CM      sin(0 {tone/2} {frequency} {join_time})
 VTONEN    VINNS   CM      sin(0 {-tone/2} {frequency} {join_time})
 
 .save v(voutp) v(voutn) v(chpp) v(chpn) v(vinp) v(vinn) v(xdut.foldp) v(xdut.foldn)
-.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
+.option trtol=20 method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
 
 .control
 * one tone period from 0.5 ms after the join
-set run_end = 15.8m
+set run_end = 18.1m
 source benches/settled_start.ngs
 set wr_singlescale
 set wr_vecnames

@@ -17,7 +17,7 @@ VOFFSETP  VINPS   CM      {offset/2}
 VOFFSETN  VINNS   CM      {-offset/2}
 
 .save v(voutp) v(voutn) v(chpp) v(chpn)
-.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
+.option trtol=20 method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
 
 .control
 * servo point, one held transient of 4 ms (twelve time constants) per phase

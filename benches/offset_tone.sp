@@ -4,8 +4,8 @@
 .include circuits/jolt_lead.spice
 .include benches/fixture.spice
 .include benches/join.spice
-.param hold=0 chp_hold=0 chp=1n chp_join=999n join_time=5.3m supply_start=1
-.param clock_low=0 clock_high=1 clock_start=3m offset=0 tone=2m frequency=500
+.param hold=0 chp_hold=0 chp=1n chp_join=999n join_time=7.6m supply_start=1
+.param clock_low=0 clock_high=1 clock_start=6.55m offset=0 tone=2m frequency=500
 
 * ----------------------------------------------------------------------------
 * Stimulus
@@ -18,7 +18,7 @@ VTONEP    VINPS   OFFP    sin(0 {tone/2} {frequency} {join_time})
 VTONEN    VINNS   OFFN    sin(0 {-tone/2} {frequency} {join_time})
 
 .save v(voutp) v(voutn) v(chpp) v(chpn) v(vinp) v(vinn)
-.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
+.option trtol=20 method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
 
 .control
 set wr_singlescale
@@ -33,7 +33,7 @@ foreach offset_value 0 0.05 -0.05
     set case = negative
   end
   * one tone period from 0.5 ms after the join
-  set run_end = 7.8m
+  set run_end = 10.1m
   source benches/settled_start.ngs
   wrdata offset_{$case}.txt v(voutp) v(voutn) v(vinp) v(vinn)
 end

@@ -33,7 +33,7 @@ XBUFNI    VDD VREF CLK VINPS VINNS probed_amplifier ibufn=1
 XSRVCMV   VDD VREF CLK VINPS VINNS probed_amplifier vsrvcm=1
 XSRVCMI   VDD VREF CLK VINPS VINNS probed_amplifier isrvcm=1
 
-.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
+.option trtol=20 method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
 
 .control
 * The held operating point comes from a 1 ms transient, as in the ac bench,

@@ -13,7 +13,7 @@ VZEROP    VINPS   CM      0
 VZERON    VINNS   CM      0
 
 .save v(voutp) v(voutn) v(vref)
-.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
+.option trtol=20 method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
 
 .control
 tran 0.5u 4m uic

@@ -83,8 +83,33 @@ The break-before-make choppers interrupt the servo's injection during their dead
 | output overlap halved | 42 ns | -2,015 ppm | -70 µV |
 | switch charge halved in four choppers | 67 ns | -1,753 ppm | +30.5 µV |
 
-Every chopped run now starts in `benches/settled_start.ngs`. The servo first settles on the 1 nF part of C_HP (time constant 0.32 ms), in a 0.2 ms transient operating point from zero and a transient to 3 ms, both with the clock held in phase 2, and then for 2.25 ms with the clock running. The run then stops, and the script ends it with an error if it stopped early, if a measure failed, or if C_HP or the output still moved between the last two groups of five chopper periods. Otherwise it sets the source in series with the other 999 nF (`benches/join.spice`, shorted until then) to the mean of the last group, carried on its slope to the join, and resumes. At 5.3 ms that part joins the pins through 1 S, so the run goes on with 1 µF from the settled point, with no second start from zero. Any tone or common-mode step begins at the join or later, and every window opens 0.5 ms after it.
+Every chopped run now starts in `benches/settled_start.ngs`, which went through two versions. In the first (commits 0964818 to 2a8da9a), the servo settled on the 1 nF part of C_HP (time constant 0.32 ms), in a 0.2 ms transient operating point from zero and a transient to 3 ms with the clock held in phase 2, and then for 2.25 ms with the clock running. The chopped settling was long because the point held in one phase is not the chopped point once mismatch acts: the servo then also cancels the core's offset, and in CI of 69d8518 the phase 2 point lay up to 20.7 mV of C_HP (about 3 mV at the input) from the chopped point (sample 3 of the cmrr bench). The two held points, however, lie on either side of the chopped point. In that sample the servo holds 327.315 mV in phase 1 and 368.758 mV in phase 2, whose mean, 348.036 mV, is 13 µV from the chopped point of 348.049 mV (schematic; the held points from the cmrr deck of 2a8da9a with the clock held in one phase to 8 ms, run by hand).
 
-A first version carried the voltage instead into a new run on 1 µF, with a trial of that run's own start to cancel the shift that the start put on C_HP. In CI of e396dbc it failed its settling check in seven of 16 cmrr samples and in the ff_3v6_70c run without mismatch, with C_HP moving 41 to 65 µV between the last two groups (bar 40 µV) or the output 1.07 to 1.32 mV (bar 1 mV). The cause was in the cmrr deck: its settling run kept the deck's common-mode step, at 4.6 ms, inside the settling checks, so the servo on 1 nF was still answering the step there, and the voltage that it carried belonged to the common mode after the step. In the earlier run with the cmrr windows 1.1 ms after the clock started, the step had come at 4.1 ms, also inside the settling, which would account for the drift of -0.343 to +0.131 µV seen then and put down at the time to a slow tail of the start. That run was not repeated. The cmrr deck held the step off during the settling, and the samples that had failed then passed (samples 1 to 3 at tt gave 111.3 to 112.5 dB, with a drift of -0.005 to +0.005 µV, schematic, `signoff sim` of the cmrr bench with three samples on a copy of the working tree). The join replaced that version because it drops two starts from zero and a millisecond of held clock from every chopped run, which CI needed.
+The second version therefore settles in both phases before the clock starts. The run holds phase 2 to 4.5 ms and phase 1 to 6.5 ms, stops, and steps a source in series with CHP (`VSHIFT` in the fixture) so that the pins move from the phase 1 point to the mean of the two in 1 µs, without a change of the capacitor's charge. The clock then runs from 6.55 ms, starting in phase 1, and the servo has only the few tens of microvolts between the held mean and the chopped point left to settle, which it does well within 1 ms. At 7.55 ms the run stops again, and the script ends it with an error if it stopped early, if a measure failed, or if C_HP or the output still moved between the last two groups of five chopper periods. Otherwise it sets the source in series with the other 999 nF (`benches/join.spice`, shorted until then) to the mean of the last group, carried on its slope to the join, and resumes. At 7.6 ms that part joins the pins through 1 S, so the run goes on with 1 µF from the settled point, with no second start from zero. Any tone or common-mode step begins at the join or later, and every window opens 0.5 ms after it.
 
-A step limit of 2 µs in place of 0.5 µs was also tried for CI's duration, since the flat part of each half period needs no finer steps. At tt it moved the ripple of two samples by 0.3 % and CMRR by 0.001 dB (schematic, `signoff sim` of the ripple and cmrr benches on a copy of 948b9c5 with the changed limit), and made ripple and cmrr runs about a fifth faster. In CI, though, 5 of the first 57 runs (cmrr sample 11 and ss_3v0_0c, ripple sample 14, function and offset_tone at ss_3v0_0c) stopped 46 to 157 µs into the held start with "timestep too small", where the amplifier is still coming up from the transient operating point, so that CI run was stopped and the decks keep the 0.5 µs limit.
+The held settling is slew-limited: from the transient operating point the servo's C_HP rises at about 0.2 V/ms, overshoots by 3 mV and comes within 10 µV of its held point 4.0 ms (tt, ff_3v6_70c) to 4.25 ms (ss_3v0_0c) after the start (cmrr deck without mismatch, clock held in phase 2 to 6 ms, run by hand). A first try of the second version held phase 2 only to 3 ms. At ss_3v0_0c its phase 2 point was then still 0.64 mV high, the output moved 0.91 mV between the last two groups of the chopped settling, and `drift_uv` was +0.085 µV, close to its 0.1 µV bar (`signoff sim` of the cmrr bench on the working tree), so phase 2 now ends at 4.5 ms.
+
+Before the join, the settled voltage was carried into a new run on 1 µF, with a trial of that run's own start to cancel the shift that the start put on C_HP. In CI of e396dbc it failed its settling check in seven of 16 cmrr samples and in the ff_3v6_70c run without mismatch, with C_HP moving 41 to 65 µV between the last two groups (bar 40 µV) or the output 1.07 to 1.32 mV (bar 1 mV). The cause was in the cmrr deck: its settling run kept the deck's common-mode step, at 4.6 ms, inside the settling checks, so the servo on 1 nF was still answering the step there, and the voltage that it carried belonged to the common mode after the step. In the earlier run with the cmrr windows 1.1 ms after the clock started, the step had come at 4.1 ms, also inside the settling, which would account for the drift of -0.343 to +0.131 µV seen then and put down at the time to a slow tail of the start. That run was not repeated. The cmrr deck held the step off during the settling, and the samples that had failed then passed (samples 1 to 3 at tt gave 111.3 to 112.5 dB, with a drift of -0.005 to +0.005 µV, schematic, `signoff sim` of the cmrr bench with three samples on a copy of the working tree). The join replaced that version because it drops two starts from zero and a millisecond of held clock from every chopped run, which CI needed.
+
+CI's duration set the rest. On 8 cores CI took 2191 to 2284 s with the first version, above its 30 minutes, and a profile of one ripple run at tt put 26 s in the transient operating point, 10 s in the held clock and 42 to 45 s in each millisecond of chopping. About 570 time points fall in each chopper period, most of them in the first 120 ns after each clock edge, where the truncation-error control follows the switching nodes; leaving out the breakpoint sources of section 5 saved only a sixth of them. Three changes cut the cost.
+
+- The truncation-error tolerance factor `trtol` is 20 in every deck, against ngspice's default of 7. It sets only how far the step may grow on the estimated truncation error, not Newton's tolerances. A first try with `reltol=1e-3` instead was faster still, but it moved CMRR at tt from 112.36 to 109.05 dB and the folded-node excursion from 72.7 to 70.6 mV (cmrr and ripple benches with the windows of that time, `signoff sim` on copies of the working tree), so `reltol` stays at 1e-4. README section 4 compares every transient figure with `trtol` at 20 and at 7.
+- The step limit is 2 µs in place of 0.5 µs. With it alone, 5 of the first 57 runs of an earlier CI stopped 46 to 157 µs into the held start. A pulse source in the fixture (`VGUARD`) now puts a breakpoint every microsecond for the first 0.4 ms, which keeps every step there below about 0.4 µs.
+- The transient operating point runs 0.05 ms instead of 0.2 ms, still in 0.02 µs steps, and the held clock finishes what it leaves.
+
+The start was tried on its own, the transient operating point and the held clock to 0.6 ms, in the cmrr and ripple decks at the three corners and in 24 mismatch samples of each at tt, 54 runs per variant (schematic, decks built by hand from the benches' runs). With the 2 µs limit and no guard, 4 of the 54 stopped (the cmrr deck at ss_3v0_0c at 6.6 µs and in samples 2, 11 and 21 at 147 to 153 µs). With the guard, all 54 ran through with a 0.2 ms, a 0.1 ms and a 0.05 ms operating point. Sample 11 is one of the runs that had stopped in CI with the 2 µs limit.
+
+## 11 CMRR window after the common-mode step
+
+The cmrr bench opened its second window 0.5 ms after the common-mode step. The differential output answers the 100 mV step, even without mismatch, with about ±10 mV in the first two chopper periods and then a tail of roughly 0.14 ms. At tt without mismatch the output was still 92 µV above its final value when the window opened, and the window's mean carried about 7 µV of that tail on a step of 17 µV, so the figure read 3 dB low. The following table gives CMRR from the CI run of 69d8518 with the second window opened 0.5, 1.0 and 1.5 ms after the step, each against the step alone, read from the output's mean over its last 0.5 ms (schematic, the runs' own `cmrr.txt` read again).
+
+| Run | Window after 0.5 ms (dB) | After 1.0 ms (dB) | After 1.5 ms (dB) | Step alone (dB) |
+|---|---|---|---|---|
+| tt | 112.19 | 115.20 | 115.33 | 115.34 |
+| ss_3v0_0c | 107.50 | 109.57 | 109.68 | 109.69 |
+| ff_3v6_70c | 112.90 | 115.66 | 115.75 | 115.76 |
+| lowest of the 16 samples | 109.07 | 112.70 | 112.80 | 112.83 |
+| largest shortfall among the samples | 7.98 (sample 8) | 0.41 (sample 8) | 0.08 (sample 6) | |
+
+The second window now opens 1 ms after the step, where it read at most 0.41 dB low in these runs, on the safe side, and the run is 0.5 ms longer. The tail itself, a differential answer to a common-mode step in a circuit without mismatch, is the common-mode loops' business and is looked at with them.
+
