@@ -4,7 +4,7 @@
 .include circuits/jolt_lead.spice
 .include benches/fixture.spice
 .include benches/join.spice
-.param hold=0 chp_hold=0 chp=1n chp_join=999n join_time=7.6m supply_start=1
+.param hold=0 chp_hold=0 chp=1n chp_join=999n join_time=7.85m supply_start=1
 .param clock_low=0 clock_high=1 clock_start=6.55m
 .param offset=50m step=100m step_time={join_time+2.5m}
 
@@ -25,7 +25,7 @@ VOFFSETN  VINNS   CM      {-offset/2}
 .control
 * windows of 40 periods from 0.5 ms after the join and from 1 ms after the
 * step
-set run_end = 13.1m
+set run_end = 13.35m
 source benches/settled_start.ngs
 let injection_cm = (v(xdut.sinp) - v(xdut.xcore.sa1) + v(xdut.sinn) - v(xdut.xcore.sb1))/2
 set wr_singlescale

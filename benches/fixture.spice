@@ -53,9 +53,10 @@ VPHASE1   PHASE1  0       pwl(0 0 1 0)
 * ngspice now and then leaves out the breakpoint at the end of a clock edge,
 * and its next step of up to 50 ns then crosses the whole edge. Newton
 * diverges there, the MOS models overflow to NaN, and the run stops with
-* "timestep too small". This source, 1 ns behind the clock and loaded by a
-* resistor only, keeps a breakpoint of its own inside every edge.
-VEDGE     EDGE    0       pulse(0 1 {clock_start+1n} 20n 20n 24.98u 50u)
+* "timestep too small". This source, loaded by a resistor only, keeps
+* breakpoints of its own every 5 ns from 1 to 16 ns into every edge, since
+* with trtol=20 a step of several nanoseconds inside the edge did the same.
+VEDGE     EDGE    0       pulse(0 1 {clock_start+1n} 5n 5n 5n 25u)
 REDGE     EDGE    0       1k
 
 * The phase generator's delayed phases switch 43 to 60 ns after each clock

@@ -4,7 +4,7 @@
 .include circuits/jolt_lead.spice
 .include benches/fixture.spice
 .include benches/join.spice
-.param hold=0 chp_hold=0 chp=1n chp_join=999n join_time=7.6m supply_start=1
+.param hold=0 chp_hold=0 chp=1n chp_join=999n join_time=7.85m supply_start=1
 .param clock_low=0 clock_high=1 clock_start=6.55m tone=2m frequency=100
 
 * ----------------------------------------------------------------------------
@@ -20,7 +20,7 @@ VTONEN    VINNS   CM      sin(0 {-tone/2} {frequency} {join_time})
 
 .control
 * one tone period from 0.5 ms after the join
-set run_end = 18.1m
+set run_end = 18.35m
 source benches/settled_start.ngs
 set wr_singlescale
 set wr_vecnames

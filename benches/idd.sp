@@ -4,7 +4,7 @@
 .include circuits/jolt_lead.spice
 .include benches/fixture.spice
 .include benches/join.spice
-.param hold=0 chp_hold=0 chp=1n chp_join=999n join_time=7.6m supply_start=1
+.param hold=0 chp_hold=0 chp=1n chp_join=999n join_time=7.85m supply_start=1
 .param clock_low=0 clock_high=1 clock_start=6.55m offset=50m
 
 * ----------------------------------------------------------------------------
@@ -19,7 +19,7 @@ VOFFSETN  VINNS   CM      {-offset/2}
 
 .control
 * 20 periods from 0.5 ms after the join
-set run_end = 9.1m
+set run_end = 9.35m
 source benches/settled_start.ngs
 let supply = -i(vdd)
 set wr_singlescale

@@ -4,7 +4,7 @@
 .include circuits/jolt_lead.spice
 .include benches/fixture.spice
 .include benches/join.spice
-.param hold=0 chp_hold=0 chp=1n chp_join=999n join_time=7.6m supply_start=1
+.param hold=0 chp_hold=0 chp=1n chp_join=999n join_time=7.85m supply_start=1
 .param clock_low=0 clock_high=1 clock_start=6.55m offset=0 tone=2m frequency=500
 
 * ----------------------------------------------------------------------------
@@ -33,7 +33,7 @@ foreach offset_value 0 0.05 -0.05
     set case = negative
   end
   * one tone period from 0.5 ms after the join
-  set run_end = 10.1m
+  set run_end = 10.35m
   source benches/settled_start.ngs
   wrdata offset_{$case}.txt v(voutp) v(voutn) v(vinp) v(vinn)
 end

@@ -4,7 +4,7 @@
 .include circuits/jolt_lead.spice
 .include benches/fixture.spice
 .include benches/join.spice
-.param hold=0 chp_hold=0 chp=1n chp_join=999n join_time=7.6m supply_start=1
+.param hold=0 chp_hold=0 chp=1n chp_join=999n join_time=7.85m supply_start=1
 .param clock_low=0 clock_high=1 clock_start=6.55m
 
 * ----------------------------------------------------------------------------
@@ -19,7 +19,7 @@ VZERON    VINNS   CM      0
 
 .control
 * 10 periods from 0.5 ms after the join
-set run_end = 8.6m
+set run_end = 8.85m
 source benches/settled_start.ngs
 set wr_singlescale
 set wr_vecnames

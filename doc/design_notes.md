@@ -85,9 +85,24 @@ The break-before-make choppers interrupt the servo's injection during their dead
 
 Every chopped run now starts in `benches/settled_start.ngs`, which went through two versions. In the first (commits 0964818 to 2a8da9a), the servo settled on the 1 nF part of C_HP (time constant 0.32 ms), in a 0.2 ms transient operating point from zero and a transient to 3 ms with the clock held in phase 2, and then for 2.25 ms with the clock running. The chopped settling was long because the point held in one phase is not the chopped point once mismatch acts: the servo then also cancels the core's offset, and in CI of 69d8518 the phase 2 point lay up to 20.7 mV of C_HP (about 3 mV at the input) from the chopped point (sample 3 of the cmrr bench). The two held points, however, lie on either side of the chopped point. In that sample the servo holds 327.315 mV in phase 1 and 368.758 mV in phase 2, whose mean, 348.036 mV, is 13 µV from the chopped point of 348.049 mV (schematic; the held points from the cmrr deck of 2a8da9a with the clock held in one phase to 8 ms, run by hand).
 
-The second version therefore settles in both phases before the clock starts. The run holds phase 2 to 4.5 ms and phase 1 to 6.5 ms, stops, and steps a source in series with CHP (`VSHIFT` in the fixture) so that the pins move from the phase 1 point to the mean of the two in 1 µs, without a change of the capacitor's charge. The clock then runs from 6.55 ms, starting in phase 1, and the servo has only the few tens of microvolts between the held mean and the chopped point left to settle, which it does well within 1 ms. At 7.55 ms the run stops again, and the script ends it with an error if it stopped early, if a measure failed, or if C_HP or the output still moved between the last two groups of five chopper periods. Otherwise it sets the source in series with the other 999 nF (`benches/join.spice`, shorted until then) to the mean of the last group, carried on its slope to the join, and resumes. At 7.6 ms that part joins the pins through 1 S, so the run goes on with 1 µF from the settled point, with no second start from zero. Any tone or common-mode step begins at the join or later, and every window opens 0.5 ms after it.
+The second version therefore settles in both phases before the clock starts. The run holds phase 2 to 4.5 ms and phase 1 to 6.5 ms, stops, and steps a source in series with CHP (`VSHIFT` in the fixture) so that the pins move from the phase 1 point to the mean of the two in 1 µs, without a change of the capacitor's charge. The clock then runs from 6.55 ms, starting in phase 1, and the servo has only the few tens of microvolts between the held mean and the chopped point, and the kick of the clock's start described below, left to settle. At 7.8 ms, 1.25 ms later, the run stops again, and the script ends it with an error if it stopped early, if a measure failed, or if C_HP or the output still moved between the last two groups of five chopper periods. Otherwise it sets the source in series with the other 999 nF (`benches/join.spice`, shorted until then) to the mean of the last group, carried on its slope to the join, and resumes. At 7.85 ms that part joins the pins through 1 S, so the run goes on with 1 µF from the settled point, with no second start from zero. Any tone or common-mode step begins at the join or later, and every window opens 0.5 ms after it.
 
 The held settling is slew-limited: from the transient operating point the servo's C_HP rises at about 0.2 V/ms, overshoots by 3 mV and comes within 10 µV of its held point 4.0 ms (tt, ff_3v6_70c) to 4.25 ms (ss_3v0_0c) after the start (cmrr deck without mismatch, clock held in phase 2 to 6 ms, run by hand). A first try of the second version held phase 2 only to 3 ms. At ss_3v0_0c its phase 2 point was then still 0.64 mV high, the output moved 0.91 mV between the last two groups of the chopped settling, and `drift_uv` was +0.085 µV, close to its 0.1 µV bar (`signoff sim` of the cmrr bench on the working tree), so phase 2 now ends at 4.5 ms.
+
+The first CI of the second version (commit 6cd7635, SIGNOFF FAIL after 1070 s) failed in 15 of the 16 mismatch samples of both the ripple and the cmrr bench, for two causes, which the following table separates (cmrr and ripple decks of that CI run to the end of the chopped settling by hand, schematic, tt samples).
+
+| Variant | cmrr sample 2 | cmrr sample 3 | cmrr sample 5 | ripple sample 14 |
+|---|---|---|---|---|
+| pins stepped 55 µs before the first edge, `trtol=20` (the CI) | stopped at 6.60001 ms | C_HP moved 457 µV | stopped at 6.77501 ms | stopped at 6.60001 ms |
+| pins stepped at the first edge, `trtol=20` | stopped at 6.60001 ms | C_HP moved 181 µV | stopped at 6.82501 ms | stopped at 6.60001 ms |
+| the same with `trtol` at 7 | settled | C_HP moved 185 µV | C_HP moved 86 µV | settled |
+| pins stepped a quarter period before the first edge, `trtol=20` | stopped at 6.60001 ms | settled | settled | stopped at 6.60001 ms |
+| the same with `trtol` at 7 | settled | settled | settled | settled |
+| quarter period, `trtol=20`, breakpoints every 5 ns through the clock edge | settled | settled | settled | settled |
+
+The settling failed because the pins were stepped too early, or at the first clock edge. Held in phase 1 at the mean, the servo starts back towards the phase 1 point. Once the clock runs, the core's offset reaches the output as a square wave at the chopping frequency (about ±0.3 V in sample 3 before the output filter), and the output filter and the servo, starting from the held state, saw it begin at an edge: their triangle then started at one extreme instead of its mean, a kick that 1 ms on 1 nF did not settle either. Stepped a quarter period before the edge, the square wave starts mid-period, centred as in the chopped steady state. The stops came 10 ns into a rising clock edge, inside its 20 ns ramp, where the fixture had breakpoints only 1 and 21 ns into the edge: with `trtol=20` the step grew to several nanoseconds across the phase generator's input switching, the failure of section 5. The edge source now puts a breakpoint every 5 ns from 1 to 16 ns into every edge.
+
+Even stepped a quarter period early, the start leaves a kick. In ripple sample 3, which has the largest offset of the 16, the output's mean over the first chopper period was 16 mV, because the servo buffers, whose loop is near 7 kHz, bring the injected current to the stepped pins only after about 20 µs, and C_HP rose by 0.15 mV before it turned back. After 1 ms of chopping its C_HP still moved 45.9 µV between the last two groups, above the 40 µV bar, and that of cmrr sample 3 34.2 µV (the ripple and cmrr decks at tt run by hand to the end of the settling). Stepping the pins earlier, 25 to 62 µs before the edge, centred the output better but let the servo drift back towards the phase 1 point first, and left 113 to 539 µV. The chopped settling therefore runs 1.25 ms.
 
 Before the join, the settled voltage was carried into a new run on 1 µF, with a trial of that run's own start to cancel the shift that the start put on C_HP. In CI of e396dbc it failed its settling check in seven of 16 cmrr samples and in the ff_3v6_70c run without mismatch, with C_HP moving 41 to 65 µV between the last two groups (bar 40 µV) or the output 1.07 to 1.32 mV (bar 1 mV). The cause was in the cmrr deck: its settling run kept the deck's common-mode step, at 4.6 ms, inside the settling checks, so the servo on 1 nF was still answering the step there, and the voltage that it carried belonged to the common mode after the step. In the earlier run with the cmrr windows 1.1 ms after the clock started, the step had come at 4.1 ms, also inside the settling, which would account for the drift of -0.343 to +0.131 µV seen then and put down at the time to a slow tail of the start. That run was not repeated. The cmrr deck held the step off during the settling, and the samples that had failed then passed (samples 1 to 3 at tt gave 111.3 to 112.5 dB, with a drift of -0.005 to +0.005 µV, schematic, `signoff sim` of the cmrr bench with three samples on a copy of the working tree). The join replaced that version because it drops two starts from zero and a millisecond of held clock from every chopped run, which CI needed.
 
