@@ -33,49 +33,49 @@ The top cell `jolt_lead` (`circuits/jolt_lead.spice`) has the following pins.
 
 ## 3 Results
 
-All figures below come from the schematic view (no layout is drawn yet), simulated with junction areas and estimated wire loads, in one run of `.ci/run` on a fresh clone of commit 0964818 with an empty HOME on 8 cores. `signoff run signoff/jolt_lead.toml` took 2206 s of it and the whole of CI 2268 s, above the 30-minute budget. The following table gives each row of the specification with its figure at the three corners; the limits are the specification's.
+All figures below come from the schematic view (no layout is drawn yet), simulated with junction areas and estimated wire loads, in one run of `.ci/run` on a fresh clone of commit 731cf98 beside `../shared`, with an empty HOME, on 8 cores. The whole of CI took 1674 s (27.9 minutes), of which `signoff run signoff/jolt_lead.toml` took 1608 s for its rows and 27 s for its planted fault, within the 30-minute budget. The following table gives each row of the specification with its figure at the three corners; the limits are the specification's.
 
 | Row | Limit | tt | ss_3v0_0c | ff_3v6_70c | State |
 |---|---|---|---|---|---|
 | Gain at 100 Hz, held phases (dB) | 39.7 to 40.3 | 39.96 | 39.96 | 39.95 | met |
 | Input noise at 20 kHz, 0 / 70 °C (nV/√Hz), an estimate from .noise | at most 90 | 68.1 / 78.5 | 70.0 / 80.9 | 66.5 / 76.3 | met; stretch (70) missed at 70 °C |
-| Ripple at 20 kHz, 16 mismatch samples (mVpp) | at most 100 | 0.16 to 47.4 | mismatch runs at tt only | | met |
-| CMRR, 16 mismatch samples (dB) | at least 100 | 109.07 to 115.10 | mismatch runs at tt only | | met; stretch (110) missed in sample 16 |
-| CMRR without mismatch (dB) | at least 100 | 112.19 | 107.51 | 112.90 | met |
-| `drift_uv`, 16 samples / without mismatch (µV) | ±0.1 (project rows) | −0.0031 to +0.0044 / +0.0002 | +0.0007 without mismatch | +0.00004 without mismatch | met |
-| Gain shift at ±50 mV offset (dB) | ±0.5 | +0.0020 / +0.0020 | +0.0027 / +0.0027 | +0.0011 / +0.0011 | met |
+| Ripple at 20 kHz, 16 mismatch samples (mVpp) | at most 100 | 0.16 to 47.6 | mismatch runs at tt only | | met |
+| CMRR, 16 mismatch samples (dB) | at least 100 | 112.72 to 119.09 | mismatch runs at tt only | | met; stretch (110) met |
+| CMRR without mismatch (dB) | at least 100 | 115.20 | 109.49 | 115.36 | met |
+| `drift_uv`, 16 samples / without mismatch (µV) | ±0.1 (project rows) | −0.0027 to +0.0020 / −0.0006 | +0.0006 without mismatch | +0.0006 without mismatch | met |
+| Gain shift at +50 / −50 mV offset (dB) | ±0.5 | +0.0020 / +0.0020 | +0.0027 / +0.0027 | +0.0011 / +0.0011 | met |
 | Supply current at 3.3 V, 27 °C, +50 mV offset (µA) | at most 26 | 25.21 | 24.97 | 25.48 | met |
 | Whole-circuit gain, 2 mVpp 100 Hz tone (dB) | 39.5 to 40.5 | 39.96 | 39.96 | 39.95 | met |
 | Smallest phase margin of the printed loops (deg) | at least 45 | 61.2 | 60.5 | 62.8 | met; the output CMFB and tap common-mode loops are not printed |
 | Servo start-up from a 10 µs supply ramp (ms) | at most 2 | 0.46 | 0.46 | 0.45 | met |
 | Model against transistors at 100 Hz (dB) | ±0.2 | | | | model not built |
 
-CI ran 47 transient benches of the whole circuit (ripple 16, cmrr 19, function 3, offset_tone 3, idd 3, startup 3), and every one ran to its end and gave its figures. The verdict of that run was SIGNOFF FAIL, for one reason only: the cmrr, cmrr_corners, cmrr_drift and supply_current rows, now met, still stood on the pending list, and signoff fails a pending row under which nothing fails. They have been taken off it, and CI of the next commit, 6140eca, on a fresh clone with an empty HOME, then ended SIGNOFF OPEN for both configurations, exit 0, in 2284 s, with every figure above unchanged. The folded-node excursion at the chopper edges is 57.3 to 99.7 mV over the corners (72.6 and 72.8 mV at tt), above the 50 mV target of the plan's review. Every open item is listed in `signoff/pending`, which CI prints; the verdict of this circuit is not a sign-off.
+CI ran 47 transient benches of the whole circuit (ripple 16, cmrr 19, function 3, offset_tone 3, idd 3, startup 3), and every one ran to its end and gave its figures. The verdict was SIGNOFF OPEN for both configurations, exit 0. The CMRR figures are 2 to 8 dB above those of earlier runs because the cmrr bench's second window now opens after the step's tail (`doc/design_notes.md` section 11), not because the circuit changed. The folded-node excursion at the chopper edges is 57.3 to 99.9 mV over the corners (72.6 and 72.8 mV at tt), above the 50 mV target of the plan's review. Every open item is listed in `signoff/pending`, which CI prints; the verdict of this circuit is not a sign-off.
 
 ## 4 Transient benches
 
-Every chopped transient starts from the chopped amplifier's own settled point (`benches/settled_start.ngs`). The servo first settles on the 1 nF part of C_HP, for 3 ms with the clock held in phase 2 and then for 2.25 ms with it running. The run stops there and checks that C_HP and the output have stopped moving. The other 999 nF (`benches/join.spice`), shorted until then, is set in series with a source at the settled voltage and joins the pins at 5.3 ms, so the same run goes on with 1 µF from the settled point. Tones and the common-mode step begin at the join or later, and every window opens 0.5 ms after it. The cmrr bench prints `drift_uv`, the input-referred change that the first window's own slope gives over the 2.5 ms between the window centres. The project's rows `cmrr_drift` (every mismatch sample) and `cmrr_drift_nominal` (tt without mismatch) in `signoff/jolt_lead.toml` hold it within ±0.1 µV. `doc/design_notes.md` section 10 describes the method and the error that it removes.
+Every chopped transient starts from the chopped amplifier's own settled point (`benches/settled_start.ngs`). The servo first settles on the 1 nF part of C_HP with the clock held, in phase 2 to 4.5 ms and in phase 1 to 6.5 ms. The run then steps the C_HP pins, through a source in series with the capacitor, to the mean of the two held points, which lies within tens of microvolts of the chopped point, and the clock runs from 6.55 ms. At 7.8 ms the run stops and checks that C_HP and the output have stopped moving. The other 999 nF (`benches/join.spice`), shorted until then, is set in series with a source at the settled voltage and joins the pins at 7.85 ms, so the same run goes on with 1 µF from the settled point. Tones and the common-mode step begin at the join or later, every window opens 0.5 ms after the join, and the cmrr bench's second window opens 1 ms after the step, past the step's tail (`doc/design_notes.md` section 11). The cmrr bench prints `drift_uv`, the input-referred change that the first window's own slope gives over the 3 ms between the window centres. The project's rows `cmrr_drift` (every mismatch sample) and `cmrr_drift_nominal` (tt without mismatch) in `signoff/jolt_lead.toml` hold it within ±0.1 µV. `doc/design_notes.md` section 10 describes the method and the errors that it removes.
 
-Every deck sets `cshunt=1e-15`, a 1 fF capacitor from each node to ground, which is less than the wiring of any real net. It damps Newton's method at nodes that have almost no capacitance of their own while a transient starts from zero or a chopper switches, where the hv MOS models otherwise overflow to NaN and the run stops. 
+Every deck sets `cshunt=1e-15`, a 1 fF capacitor from each node to ground, which is less than the wiring of any real net. It damps Newton's method at nodes that have almost no capacitance of their own while a transient starts from zero or a chopper switches, where the hv MOS models otherwise overflow to NaN and the run stops. Every deck also sets `trtol=20`, which lets the time step grow further on ngspice's estimate of the truncation error than its default of 7, with Newton's tolerances unchanged (`reltol=1e-4`). The settled start limits the step to 2 µs.
 
-The following table compares every transient figure at tt without mismatch with the 1 fF floor and with a tenth of it, on the benches of commit e396dbc, which carried the settled voltage into a second run. The 1 fF column comes from the CI run of e396dbc, except ripple, whose CI rows run mismatch samples only, from `signoff sim signoff/jolt_lead.toml ripple --corner tt --samples 0` of the same commit; the 0.1 fF column comes from the same `signoff sim` of each bench on a copy of that commit with `cshunt=1e-16` in every deck. All are schematic figures.
+The following table compares every transient figure at tt without mismatch with the decks' settings, with a tenth of the floor and with `trtol` at its default. The first column comes from the CI run of 731cf98, except ripple, whose CI rows run mismatch samples only, from `signoff sim signoff/jolt_lead.toml ripple --corner tt --samples 0` of the same commit; the other two come from the same `signoff sim` of each bench on copies of that commit with `cshunt=1e-16` or without `trtol=20` in every deck. All are schematic figures.
 
-| Figure at tt | 1 fF | 0.1 fF |
-|---|---|---|
-| cmrr, `cmrr_db` (dB) | 110.649 | 110.515 |
-| cmrr, `drift_uv` (µV) | +0.0482 | +0.0463 |
-| cmrr, `current_shift_na` (nA) | 0.1159 | 0.1163 |
-| function, gain (dB) | 39.9597 | 39.9597 |
-| function, folded-node excursion, both nodes (mV) | 72.64 / 72.72 | 73.73 / 73.81 |
-| ripple, `ripple_mvpp` (mVpp) | 2.4·10⁻⁷ | 1.4·10⁻⁷ |
-| ripple, folded-node excursion (mV) | 72.67 | 73.76 |
-| offset_tone, gain shift at +50 / −50 mV (dB) | +0.002016 / +0.002001 | +0.002014 / +0.001995 |
-| idd, supply current (µA) | 25.206 | 25.204 |
-| startup, servo start-up (ms) | 0.45564 | 0.45557 |
+| Figure at tt | Decks: 1 fF, `trtol=20` | 0.1 fF | `trtol` 7 |
+|---|---|---|---|
+| cmrr, `cmrr_db` (dB) | 115.20 | 115.65 | 115.10 |
+| cmrr, `drift_uv` (µV) | −0.0006 | −0.0003 | +0.00002 |
+| cmrr, `current_shift_na` (nA) | 0.1223 | 0.1197 | 0.1209 |
+| function, gain (dB) | 39.9596 | 39.9596 | 39.9596 |
+| function, folded-node excursion, both nodes (mV) | 72.63 / 72.81 | 73.70 / 73.88 | 72.59 / 72.77 |
+| ripple, `ripple_mvpp` (mVpp) | 2.5·10⁻⁷ | 3.1·10⁻⁷ | 1.0·10⁻⁷ |
+| ripple, folded-node excursion (mV) | 72.72 | 73.80 | 72.68 |
+| offset_tone, gain shift at +50 / −50 mV (dB) | +0.002011 / +0.002008 | +0.002013 / +0.002015 | +0.001997 / +0.001997 |
+| idd, supply current (µA) | 25.206 | 25.204 | 25.206 |
+| startup, servo start-up (ms) | 0.45559 | 0.45552 | 0.45559 |
 
-The floor moves the folded-node excursion by 1.1 mV (1.5 %) and the CMRR figure by 0.13 dB, about 5 nV between the windows at the input, and every other figure by less than 0.1 %. The ripple figure without mismatch is below a nanovolt in both columns, which is numerical noise.
+The floor moves the folded-node excursion by 1.1 mV (1.5 %) and the CMRR figure by 0.45 dB, which is 9 nV at the input on a step effect of 0.17 µV. `trtol` at 7 moves CMRR by 0.10 dB (2 nV at the input) and the excursion by 0.04 mV. Every other figure moves by less than 0.1 %, except the offset_tone gain shift, which moves by 0.00002 dB, 2 ppm of gain. The ripple figure without mismatch is below a nanovolt in all three columns, which is numerical noise.
 
-The fixture also carries pulse sources, loaded by resistors only, that put breakpoints inside every clock edge and every 5 ns from 20 to 115 ns after it, where the phase generator's delayed phases switch. Without them one time step now and then crosses a whole edge, Newton's method diverges and the hv MOS models return NaN, from which ngspice does not recover. This is where the runs of the first circuit stopped (`doc/design_notes.md` section 5).
+The fixture also carries pulse sources, loaded by resistors only, that put breakpoints every 5 ns through every clock edge and from 20 to 115 ns after it, where the phase generator's delayed phases switch, through the one edge of the held phase 1, and every microsecond through the first 0.4 ms of each start. Without them one time step now and then crosses a switching event, Newton's method diverges and the hv MOS models return NaN, from which ngspice does not recover. This is where the runs of the first circuit stopped (`doc/design_notes.md` sections 5 and 10).
 
 ## 5 Use
 

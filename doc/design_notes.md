@@ -83,7 +83,9 @@ The break-before-make choppers interrupt the servo's injection during their dead
 | output overlap halved | 42 ns | -2,015 ppm | -70 µV |
 | switch charge halved in four choppers | 67 ns | -1,753 ppm | +30.5 µV |
 
-Every chopped run now starts in `benches/settled_start.ngs`, which went through two versions. In the first (commits 0964818 to 2a8da9a), the servo settled on the 1 nF part of C_HP (time constant 0.32 ms), in a 0.2 ms transient operating point from zero and a transient to 3 ms with the clock held in phase 2, and then for 2.25 ms with the clock running. The chopped settling was long because the point held in one phase is not the chopped point once mismatch acts: the servo then also cancels the core's offset, and in CI of 69d8518 the phase 2 point lay up to 20.7 mV of C_HP (about 3 mV at the input) from the chopped point (sample 3 of the cmrr bench). The two held points, however, lie on either side of the chopped point. In that sample the servo holds 327.315 mV in phase 1 and 368.758 mV in phase 2, whose mean, 348.036 mV, is 13 µV from the chopped point of 348.049 mV (schematic; the held points from the cmrr deck of 2a8da9a with the clock held in one phase to 8 ms, run by hand).
+Before the join, the settled voltage was carried into a new run on 1 µF, with a trial of that run's own start to cancel the shift that the start put on C_HP. In CI of e396dbc it failed its settling check in seven of 16 cmrr samples and in the ff_3v6_70c run without mismatch, with C_HP moving 41 to 65 µV between the last two groups (bar 40 µV) or the output 1.07 to 1.32 mV (bar 1 mV). The cause was in the cmrr deck: its settling run kept the deck's common-mode step, at 4.6 ms, inside the settling checks, so the servo on 1 nF was still answering the step there, and the voltage that it carried belonged to the common mode after the step. In the earlier run with the cmrr windows 1.1 ms after the clock started, the step had come at 4.1 ms, also inside the settling, which would account for the drift of -0.343 to +0.131 µV seen then and put down at the time to a slow tail of the start. That run was not repeated. The cmrr deck held the step off during the settling, and the samples that had failed then passed (samples 1 to 3 at tt gave 111.3 to 112.5 dB, with a drift of -0.005 to +0.005 µV, schematic, `signoff sim` of the cmrr bench with three samples on a copy of the working tree). The join replaced that version because it drops two starts from zero and a millisecond of held clock from every chopped run, which CI needed.
+
+Every chopped run now starts in `benches/settled_start.ngs`, which went through two versions. In the first (commits 0964818 to 2a8da9a), the servo settled on the 1 nF part of C_HP (time constant 0.32 ms), in a 0.2 ms transient operating point from zero and a transient to 3 ms with the clock held in phase 2, and then for 2.25 ms with the clock running. The chopped settling was long because the point held in one phase is not the chopped point once mismatch acts: the servo then also cancels the core's offset, and in CI of 69d8518 the phase 2 point lay up to 20.7 mV of C_HP (about 3 mV at the input) from the chopped point (sample 3 of the cmrr bench). The two held points, however, lie on either side of the chopped point. In that sample the servo holds 327.315 mV in phase 1 and 368.758 mV in phase 2, whose mean, 348.036 mV, is 13 µV from the chopped point of 348.049 mV (schematic; the held points from the cmrr deck of 2a8da9a with `trtol=20`, the 2 µs step limit and its guard source, and the clock held in one phase to 8 ms, run by hand).
 
 The second version therefore settles in both phases before the clock starts. The run holds phase 2 to 4.5 ms and phase 1 to 6.5 ms, stops, and steps a source in series with CHP (`VSHIFT` in the fixture) so that the pins move from the phase 1 point to the mean of the two in 1 µs, without a change of the capacitor's charge. The clock then runs from 6.55 ms, starting in phase 1, and the servo has only the few tens of microvolts between the held mean and the chopped point, and the kick of the clock's start described below, left to settle. At 7.8 ms, 1.25 ms later, the run stops again, and the script ends it with an error if it stopped early, if a measure failed, or if C_HP or the output still moved between the last two groups of five chopper periods. Otherwise it sets the source in series with the other 999 nF (`benches/join.spice`, shorted until then) to the mean of the last group, carried on its slope to the join, and resumes. At 7.85 ms that part joins the pins through 1 S, so the run goes on with 1 µF from the settled point, with no second start from zero. Any tone or common-mode step begins at the join or later, and every window opens 0.5 ms after it.
 
@@ -104,8 +106,6 @@ The settling failed because the pins were stepped too early, or at the first clo
 
 Even stepped a quarter period early, the start leaves a kick. In ripple sample 3, which has the largest offset of the 16, the output's mean over the first chopper period was 16 mV, because the servo buffers, whose loop is near 7 kHz, bring the injected current to the stepped pins only after about 20 µs, and C_HP rose by 0.15 mV before it turned back. After 1 ms of chopping its C_HP still moved 45.9 µV between the last two groups, above the 40 µV bar, and that of cmrr sample 3 34.2 µV (the ripple and cmrr decks at tt run by hand to the end of the settling). Stepping the pins earlier, 25 to 62 µs before the edge, centred the output better but let the servo drift back towards the phase 1 point first, and left 113 to 539 µV. The chopped settling therefore runs 1.25 ms.
 
-Before the join, the settled voltage was carried into a new run on 1 µF, with a trial of that run's own start to cancel the shift that the start put on C_HP. In CI of e396dbc it failed its settling check in seven of 16 cmrr samples and in the ff_3v6_70c run without mismatch, with C_HP moving 41 to 65 µV between the last two groups (bar 40 µV) or the output 1.07 to 1.32 mV (bar 1 mV). The cause was in the cmrr deck: its settling run kept the deck's common-mode step, at 4.6 ms, inside the settling checks, so the servo on 1 nF was still answering the step there, and the voltage that it carried belonged to the common mode after the step. In the earlier run with the cmrr windows 1.1 ms after the clock started, the step had come at 4.1 ms, also inside the settling, which would account for the drift of -0.343 to +0.131 µV seen then and put down at the time to a slow tail of the start. That run was not repeated. The cmrr deck held the step off during the settling, and the samples that had failed then passed (samples 1 to 3 at tt gave 111.3 to 112.5 dB, with a drift of -0.005 to +0.005 µV, schematic, `signoff sim` of the cmrr bench with three samples on a copy of the working tree). The join replaced that version because it drops two starts from zero and a millisecond of held clock from every chopped run, which CI needed.
-
 CI's duration set the rest. On 8 cores CI took 2191 to 2284 s with the first version, above its 30 minutes, and a profile of one ripple run at tt put 26 s in the transient operating point, 10 s in the held clock and 42 to 45 s in each millisecond of chopping. About 570 time points fall in each chopper period, most of them in the first 120 ns after each clock edge, where the truncation-error control follows the switching nodes; leaving out the breakpoint sources of section 5 saved only a sixth of them. Three changes cut the cost.
 
 - The truncation-error tolerance factor `trtol` is 20 in every deck, against ngspice's default of 7. It sets only how far the step may grow on the estimated truncation error, not Newton's tolerances. A first try with `reltol=1e-3` instead was faster still, but it moved CMRR at tt from 112.36 to 109.05 dB and the folded-node excursion from 72.7 to 70.6 mV (cmrr and ripple benches with the windows of that time, `signoff sim` on copies of the working tree), so `reltol` stays at 1e-4. README section 4 compares every transient figure with `trtol` at 20 and at 7.
@@ -113,6 +113,8 @@ CI's duration set the rest. On 8 cores CI took 2191 to 2284 s with the first ver
 - The transient operating point runs 0.05 ms instead of 0.2 ms, still in 0.02 µs steps, and the held clock finishes what it leaves.
 
 The start was tried on its own, the transient operating point and the held clock to 0.6 ms, in the cmrr and ripple decks at the three corners and in 24 mismatch samples of each at tt, 54 runs per variant (schematic, decks built by hand from the benches' runs). With the 2 µs limit and no guard, 4 of the 54 stopped (the cmrr deck at ss_3v0_0c at 6.6 µs and in samples 2, 11 and 21 at 147 to 153 µs). With the guard, all 54 ran through with a 0.2 ms, a 0.1 ms and a 0.05 ms operating point. Sample 11 is one of the runs that had stopped in CI with the 2 µs limit.
+
+With these changes and the second version of the start, CI of 731cf98 took 1674 s on 8 cores, against 2191 to 2284 s before, with 253 to 278 s for each cmrr run and 430 to 486 s for each function or offset_tone run, and every one of its 47 transient runs ran to its end. The stability bench, now the last run to end, was also tried with 1 µs steps in its transient operating points in place of 0.5 µs: its phase margins at tt and ff_3v6_70c came out the same to the fourth decimal in two thirds of the time, but the run at ss_3v0_0c was still in its second operating point after 10 minutes and was stopped, so the bench keeps 0.5 µs.
 
 ## 11 CMRR window after the common-mode step
 
