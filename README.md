@@ -73,7 +73,7 @@ The following table compares every transient figure at tt without mismatch with 
 | idd, supply current (µA) | 25.206 | 25.204 | 25.206 |
 | startup, servo start-up (ms) | 0.45559 | 0.45552 | 0.45559 |
 
-The floor moves the folded-node excursion by 1.1 mV (1.5 %) and the CMRR figure by 0.45 dB, which is 9 nV at the input on a step effect of 0.17 µV. `trtol` at 7 moves CMRR by 0.10 dB (2 nV at the input) and the excursion by 0.04 mV. Every other figure moves by less than 0.1 %, except the offset_tone gain shift, which moves by 0.00002 dB, 2 ppm of gain. The ripple figure without mismatch is below a nanovolt in all three columns, which is numerical noise.
+The floor moves the folded-node excursion by 1.1 mV (1.5 %), the CMRR figure by 0.45 dB, which is 9 nV at the input on a step effect of 0.17 µV, and the current shift by 2 %. `trtol` at 7 moves CMRR by 0.10 dB (2 nV at the input), the current shift by 1.2 % and the excursion by 0.04 mV. `drift_uv` stays within 0.001 µV of zero in all three columns. The gain, the supply current and the start-up time move by less than 0.02 %, and the offset_tone gain shift by at most 0.000014 dB, under 2 ppm of gain. The ripple figure without mismatch is below a nanovolt in all three columns, which is numerical noise.
 
 The fixture also carries pulse sources, loaded by resistors only, that put breakpoints every 5 ns through every clock edge and from 20 to 115 ns after it, where the phase generator's delayed phases switch, through the one edge of the held phase 1, and every microsecond through the first 0.4 ms of each start. Without them one time step now and then crosses a switching event, Newton's method diverges and the hv MOS models return NaN, from which ngspice does not recover. This is where the runs of the first circuit stopped (`doc/design_notes.md` sections 5 and 10).
 
