@@ -33,7 +33,7 @@ The top cell `jolt_lead` (`circuits/jolt_lead.spice`) has the following pins.
 
 ## 3 Results
 
-All figures below come from the schematic view (no layout is drawn yet), simulated with junction areas and estimated wire loads, in one run of `.ci/run` on a fresh clone of commit 731cf98 beside `../shared`, with an empty HOME, on 8 cores. The whole of CI took 1674 s (27.9 minutes), of which `signoff run signoff/jolt_lead.toml` took 1608 s for its rows and 27 s for its planted fault, within the 30-minute budget. The following table gives each row of the specification with its figure at the three corners; the limits are the specification's.
+All figures below come from the schematic view (no layout is drawn yet), simulated with junction areas and estimated wire loads, in one run of `.ci/run` on a fresh clone of commit 731cf98 beside `../shared`, with an empty HOME, on 8 cores. The whole of CI took 1674 s (27.9 minutes), of which `signoff run signoff/jolt_lead.toml` took 1608 s for its rows and 27 s for its planted fault, within the 30-minute budget. CI of commit 3c47f5e, the same benches with these documents, gave the same figures in 1476 s, which shows how much the duration varies between runs. The following table gives each row of the specification with its figure at the three corners; the limits are the specification's.
 
 | Row | Limit | tt | ss_3v0_0c | ff_3v6_70c | State |
 |---|---|---|---|---|---|
