@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/jolt_lead.toml
 CORNER  ?= tt
 
-.PHONY: function bench test unit signoff lock records cmrr-zero-step held-points
+.PHONY: function bench test unit signoff lock records cmrr-zero-step held-points crossings
 
 # ----------------------------------------------------------------------------
 # Main job: the whole circuit at typical
@@ -51,3 +51,20 @@ cmrr-zero-step:
 # held outputs across the step with C_HP fixed (also a bench of the configuration)
 held-points:
 	$(SIGNOFF) sim $(CONFIG) held_points --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Block benches at the crossed corners, outside CI
+# ----------------------------------------------------------------------------
+CROSSINGS        := benches/blocks/crossings.toml
+CROSSING_BENCHES := block_bias block_phase_generator block_chopper block_output_ota block_cfia_core \
+                    block_servo startup offset_range
+CROSSING_CORNERS := ss_3v0_0c ff_3v0_70c ss_3v0_0c_bcs ff_3v6_70c_wcs
+CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench)))
+
+.PHONY: $(CROSSING_RUNS)
+
+# one folder per run, build/crossings/CORNER/BENCH; make -j2 runs two at once
+crossings: $(CROSSING_RUNS)
+
+$(CROSSING_RUNS): build/crossings/%:
+	$(SIGNOFF) sim $(CROSSINGS) $(lastword $(subst /, ,$*)) --corner $(firstword $(subst /, ,$*)) --out $@

@@ -38,6 +38,23 @@ foreach phase 1 2
   let gain = vdb(voutp, voutn)
   meas ac gain_at_100 find gain at=100
   echo "gain_db = $&gain_at_100"
+
+  * corners 3 dB below the 100 Hz gain: the servo's high-pass and the
+  * closed-loop pole
+  let corner_level = gain_at_100 - 3
+  set corner_level = $&corner_level
+  ac dec 20 0.05 100k
+  let gain = vdb(voutp, voutn)
+  let high_pass = 0
+  let low_pass = 0
+  meas ac high_pass when gain=$corner_level rise=1
+  meas ac low_pass when gain=$corner_level fall=1
+  if high_pass = 0 | low_pass = 0
+    echo "error: phase $phase corner measure failed"
+    quit 1
+  end
+  echo "high_pass_hz = $&high_pass"
+  echo "low_pass_hz = $&low_pass"
 end
 .endc
 .end

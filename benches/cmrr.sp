@@ -19,7 +19,7 @@ VCM       CM      0       pwl(0 {vdd/2-step/2} {step_time} {vdd/2-step/2} {step_
 VOFFSETP  VINPS   CM      {offset/2}
 VOFFSETN  VINNS   CM      {-offset/2}
 
-.save v(voutp) v(voutn) v(chpp) v(chpn) v(xdut.sinp) v(xdut.sinn) v(xdut.xcore.sa1) v(xdut.xcore.sb1)
+.save v(voutp) v(voutn) v(chpp) v(chpn)
 .option trtol=20 method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
 
 .control
@@ -27,9 +27,8 @@ VOFFSETN  VINNS   CM      {-offset/2}
 * step
 set run_end = 13.35m
 source benches/settled_start.ngs
-let injection_cm = (v(xdut.sinp) - v(xdut.xcore.sa1) + v(xdut.sinn) - v(xdut.xcore.sb1))/2
 set wr_singlescale
 set wr_vecnames
-wrdata cmrr.txt v(voutp) v(voutn) injection_cm
+wrdata cmrr.txt v(voutp) v(voutn)
 .endc
 .end

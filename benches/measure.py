@@ -217,6 +217,28 @@ def ripple_mvpp(time, values, frequency, start, periods=10):
     return float(_finite(2.0 * amplitude * 1e3, "ripple"))
 
 
+def ripple_pp_mv(time, values, frequency, start, periods=10):
+    """Peak-to-peak in mV over whole periods, with the drift taken out."""
+    stop = start + periods_length(frequency, periods)
+    # The drift is the least-squares line through the period means, as for
+    # drift_uv, so the ripple's own shape does not tilt it.
+    slope = window_slope(time, values, frequency, start, stop)
+    segment_time, segment_values = segment(time, values, start, stop)
+    residual = segment_values - slope * (segment_time - start)
+    return float(_finite((residual.max() - residual.min()) * 1e3, "ripple peak-to-peak"))
+
+
+def group_density(totals, bandwidth, pattern):
+    """Density in V/rtHz of the noise devices whose names contain pattern."""
+    if not pattern:
+        raise MeasureError("no device pattern given")
+    densities = dict(noise_contributors(totals, bandwidth))
+    members = [density for name, density in densities.items() if pattern in name]
+    if not members:
+        raise MeasureError(f"no noise device matches '{pattern}'")
+    return float(math.sqrt(sum(density ** 2 for density in members)))
+
+
 def cmrr_db(mean_before, mean_after, step, gain):
     """CMRR from output means around a common-mode step."""
     if not gain > 0:
@@ -243,6 +265,15 @@ def window_slope(time, values, frequency, start, stop):
     centres = start + (np.arange(len(means)) + 0.5) / frequency
     slope = np.polyfit(centres, means, 1)[0]
     return float(_finite(slope, "window slope"))
+
+
+def step_peak_uv(time, values, frequency, start, periods, reference, gain):
+    """Largest period mean from start on, against reference, in uV at the input."""
+    if not gain > 0:
+        raise MeasureError(f"gain {gain:g} is not positive")
+    stop = start + periods_length(frequency, periods)
+    deviation = period_means(time, values, frequency, start, stop) - reference
+    return float(_finite(deviation[np.argmax(np.abs(deviation))] / gain * 1e6, "step answer"))
 
 
 def drift_uv(slope, spacing, gain):

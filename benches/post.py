@@ -87,7 +87,10 @@ def command_ripple(arguments):
     ripple = measure.ripple_mvpp(
         record.scale, signal(record, arguments.out, arguments.ref),
         arguments.frequency, arguments.start, arguments.periods)
-    return [("ripple_mvpp", ripple)]
+    peak_to_peak = measure.ripple_pp_mv(
+        record.scale, signal(record, arguments.out, arguments.ref),
+        arguments.frequency, arguments.start, arguments.periods)
+    return [("ripple_mvpp", ripple), ("ripple_pp_mv", peak_to_peak)]
 
 
 def command_cmrr(arguments):
@@ -108,6 +111,12 @@ def command_cmrr(arguments):
     slope = measure.window_slope(record.scale, output, arguments.frequency, *windows[0])
     spacing = arguments.after - arguments.before
     figures.append(("drift_uv", measure.drift_uv(slope, spacing, arguments.gain)))
+
+    # the answer to the step itself, period by period, against the first window
+    if arguments.answer is not None:
+        figures.append(("step_peak_uv", measure.step_peak_uv(
+            record.scale, output, arguments.frequency, arguments.answer, arguments.answer_periods,
+            before, arguments.gain)))
 
     if arguments.current:
         current = record.real(arguments.current)
@@ -201,6 +210,18 @@ def command_contributors(arguments):
     return []
 
 
+def command_group(arguments):
+    """Noise of one group of devices in each file, printed as NAME."""
+    if not re.fullmatch(r"[a-z][a-z0-9_]*", arguments.name):
+        raise MeasureError(f"figure name '{arguments.name}' is not a lower-case word")
+    figures = []
+    for name in arguments.files:
+        summary = measure.read_summary(os.path.join(run_folder(), name))
+        density = measure.group_density(summary, arguments.bandwidth, arguments.match)
+        figures.append((arguments.name, density * arguments.scale))
+    return figures
+
+
 def command_toneshift(arguments):
     """Tone gain of each run against the reference run."""
     def gain(name):
@@ -255,7 +276,7 @@ def parser():
     command.add_argument("--input-ref", help="vector subtracted from --input")
     periods(command)
 
-    command = add("ripple", command_ripple, "chopper ripple, prints ripple_mvpp")
+    command = add("ripple", command_ripple, "chopper ripple, prints ripple_mvpp and ripple_pp_mv")
     node(command)
     periods(command)
 
@@ -267,6 +288,8 @@ def parser():
     command.add_argument("--periods", type=int, required=True, help="whole periods per window")
     command.add_argument("--step", type=float, required=True, help="common-mode step, V")
     command.add_argument("--gain", type=float, required=True, help="nominal gain")
+    command.add_argument("--answer", type=float, help="start of the step's answer, s: prints step_peak_uv")
+    command.add_argument("--answer-periods", type=int, default=20, help="whole periods of the answer")
     command.add_argument("--current", help="vector whose shift prints as current_shift_na")
     command.add_argument("--current-scale", type=float, default=1.0, help="amperes per unit")
 
@@ -300,6 +323,13 @@ def parser():
     command.add_argument("--files", nargs="+", required=True, help="'print all' of each noise2 plot")
     command.add_argument("--bandwidth", type=float, required=True, help="noise band, Hz")
     command.add_argument("--count", type=int, default=5, help="contributors per file")
+
+    command = add("group", command_group, "noise of the devices matching a name, printed as NAME")
+    command.add_argument("--files", nargs="+", required=True, help="'print all' of each noise2 plot")
+    command.add_argument("--bandwidth", type=float, required=True, help="noise band, Hz")
+    command.add_argument("--match", required=True, help="text that the device names contain")
+    command.add_argument("--scale", type=float, default=1.0, help="factor on V/rtHz")
+    command.add_argument("--name", required=True, help="printed figure name")
 
     command = add("toneshift", command_toneshift, "tone gain against a reference run, prints gain_shift_db")
     command.add_argument("--reference", required=True, help="wrdata file of the reference run")

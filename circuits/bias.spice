@@ -4,7 +4,7 @@
 * The mirrors are plain long-channel units, and the gate lines are
 * decoupled to filter the bench source.
 
-.subckt bias IBIAS IBP_CORE IBN_CORE IBP_OTA IBN_OTA IBP_SERVO IBN_SERVO VDD VSS
+.subckt bias IBIAS IBP_CORE IBN_CORE IBP_OTA IBN_OTA IBP_SERVO VDD VSS
 
 * ----------------------------------------------------------------------------
 * NMOS reference and sinks
@@ -24,7 +24,6 @@ XMNPREF   PGATE     IBIAS VSS VSS sg13_hv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2
 XMPIN     PGATE     PGATE VDD VDD sg13_hv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 0.25 uA diode
 XMPCORE   IBN_CORE  PGATE VDD VDD sg13_hv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one unit each
 XMPOTA    IBN_OTA   PGATE VDD VDD sg13_hv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPSERVO  IBN_SERVO PGATE VDD VDD sg13_hv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ----------------------------------------------------------------------------
 * Gate-line decoupling
@@ -40,7 +39,6 @@ XWIRE_IBN_CORE  IBN_CORE  VSS cparasitic c=50f
 XWIRE_IBP_OTA   IBP_OTA   VSS cparasitic c=50f
 XWIRE_IBN_OTA   IBN_OTA   VSS cparasitic c=50f
 XWIRE_IBP_SERVO IBP_SERVO VSS cparasitic c=50f
-XWIRE_IBN_SERVO IBN_SERVO VSS cparasitic c=50f
 XWIRE_PGATE     PGATE     VSS cparasitic c=50f
 
 .ends bias

@@ -3,7 +3,7 @@
 * ============================================================================
 
 .subckt cfia_core INP INN FBP FBN TAPP TAPN OUTP OUTN OUTCM IOUTP IOUTN
-+ SINP SINN SCM IBP IBN VDD VSS
++ SA1 SB1 SCM IBP IBN VDD VSS
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -44,14 +44,6 @@ XRS4A   SA4   SMID4 VSS   rppd  w=2u l=153.8u b=0
 XRS4B   SMID4 SB4   VSS   rppd  w=2u l=153.8u b=0
 
 * ----------------------------------------------------------------------------
-* Injection and dummy resistors
-* ----------------------------------------------------------------------------
-XRIA    SINP  SA1   VSS   rppd  w=1u l=461.5u b=0                                              ; 2.5 uA at 0.3 V
-XRIB    SINN  SB1   VSS   rppd  w=1u l=461.5u b=0
-XRDA    SA4   DUMMY VSS   rppd  w=1u l=461.5u b=0                                              ; same load, no common-mode path
-XRDB    SB4   DUMMY VSS   rppd  w=1u l=461.5u b=0
-
-* ----------------------------------------------------------------------------
 * Active cascodes
 * ----------------------------------------------------------------------------
 * Each follower copies a source onto its cascode gate, so every pair keeps
@@ -60,10 +52,10 @@ XMFA1   VDD   SA1   GA1   VSS   sg13_hv_nmos w=2u  l=4u  as=0.68p ad=0.68p ps=4.
 XMFB1   VDD   SB1   GB1   VSS   sg13_hv_nmos w=2u  l=4u  as=0.68p ad=0.68p ps=4.7u pd=4.7u
 XMFA4   VDD   SA4   GA4   VSS   sg13_hv_nmos w=2u  l=4u  as=0.68p ad=0.68p ps=4.7u pd=4.7u
 XMFB4   VDD   SB4   GB4   VSS   sg13_hv_nmos w=2u  l=4u  as=0.68p ad=0.68p ps=4.7u pd=4.7u
-XMKA1   GA1   IBN   VSS   VSS   sg13_hv_nmos w=2u  l=8u  as=0.68p ad=0.68p ps=4.7u pd=4.7u     ; 0.5 uA follower sink
-XMKB1   GB1   IBN   VSS   VSS   sg13_hv_nmos w=2u  l=8u  as=0.68p ad=0.68p ps=4.7u pd=4.7u
-XMKA4   GA4   IBN   VSS   VSS   sg13_hv_nmos w=2u  l=8u  as=0.68p ad=0.68p ps=4.7u pd=4.7u
-XMKB4   GB4   IBN   VSS   VSS   sg13_hv_nmos w=2u  l=8u  as=0.68p ad=0.68p ps=4.7u pd=4.7u
+XMKA1   GA1   IBN   VSS   VSS   sg13_hv_nmos w=1u  l=8u  as=0.34p ad=0.34p ps=2.7u pd=2.7u     ; 0.25 uA follower sink, the reference's own size
+XMKB1   GB1   IBN   VSS   VSS   sg13_hv_nmos w=1u  l=8u  as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XMKA4   GA4   IBN   VSS   VSS   sg13_hv_nmos w=1u  l=8u  as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XMKB4   GB4   IBN   VSS   VSS   sg13_hv_nmos w=1u  l=8u  as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XMCASA1 IOUTP GA1   DA1   DA1   sg13_hv_pmos w=40u l=1u  as=13.6p ad=13.6p ps=80.7u pd=80.7u   ; own well, low Vsg
 XMCASB1 IOUTN GB1   DB1   DB1   sg13_hv_pmos w=40u l=1u  as=13.6p ad=13.6p ps=80.7u pd=80.7u
 XMCASA4 IOUTN GA4   DA4   DA4   sg13_hv_pmos w=40u l=1u  as=13.6p ad=13.6p ps=80.7u pd=80.7u   ; feedback crosses over
@@ -85,6 +77,6 @@ XWIOUTP IOUTP VSS   cparasitic c=30f
 XWIOUTN IOUTN VSS   cparasitic c=30f
 XWTAPP  TAPP  VSS   cparasitic c=20f
 XWTAPN  TAPN  VSS   cparasitic c=20f
-XWSINP  SINP  VSS   cparasitic c=20f
-XWSINN  SINN  VSS   cparasitic c=20f
+XWSA1   SA1   VSS   cparasitic c=20f                                                          ; servo injection line
+XWSB1   SB1   VSS   cparasitic c=20f
 .ends cfia_core

@@ -7,7 +7,7 @@
 * ----------------------------------------------------------------------------
 * Bias and clocks
 * ----------------------------------------------------------------------------
-XBIAS     IBIAS IBP_CORE IBN_CORE IBP_OTA IBN_OTA IBP_SERVO IBN_SERVO VDD VSS bias
+XBIAS     IBIAS IBP_CORE IBN_CORE IBP_OTA IBN_OTA IBP_SERVO VDD VSS bias
 XPHASE    CLK   PH1 PH1B PH2 PH2B PO1 PO1B PO2 PO2B VDD VSS phase_generator
 
 * ----------------------------------------------------------------------------
@@ -24,10 +24,9 @@ XOTA      FOLDP FOLDN CASP  CASN  VOUTP VOUTN OUTCM VREF IBP_OTA IBN_OTA VDD VSS
 * ----------------------------------------------------------------------------
 * Servo
 * ----------------------------------------------------------------------------
-* The sense chopper returns the injection node to each buffer, so the force
-* switches' resistance sits inside the buffer loop.
-XSERVO    VOUTP VOUTN CHPP  CHPN  SERVOP SERVON RETURNP RETURNN SCM
-+         SERVOCM SERVOCM IBP_SERVO IBN_SERVO VDD VSS servo
+* The servo's current outputs are chopped straight into the input pair's
+* degeneration nodes.
+XSERVO    VOUTP VOUTN CHPP  CHPN  SERVOP SERVON VREF SERVOCM SERVOCM
++         FOLLOWP FOLLOWP FOLLOWN FOLLOWN IBP_SERVO VDD VSS servo
 XCHOPSRV  SERVOP SERVON SINP SINN PH1 PH1B PH2 PH2B VDD VSS chopper
-XCHOPSNS  SINP  SINN  RETURNP RETURNN PH1 PH1B PH2 PH2B VDD VSS chopper
 .ends jolt_lead

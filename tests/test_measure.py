@@ -215,6 +215,33 @@ def test_ripple_of_square():
     assert ripple == pytest.approx(expected, rel=2e-3)
 
 
+def triangle_record(stop, peak_to_peak, slope, frequency=CHOPPER, seed=11):
+    """Triangle of known peak-to-peak on a straight line, uneven steps."""
+    period = 1.0 / frequency
+    corners = np.arange(0.0, stop + period, period / 2)
+    time = uneven_time(stop, corners[corners <= stop], seed=seed)
+    phase = (time / period) % 1.0
+    triangle = peak_to_peak * (np.abs(2.0 * phase - 1.0) - 0.5)
+    return time, triangle + slope * time
+
+
+@pytest.mark.parametrize("slope", [0.0, 40.0, -40.0])
+def test_ripple_peak_to_peak_of_triangle(slope):
+    time, values = triangle_record(2e-3, 74e-3, slope)
+    assert measure.ripple_pp_mv(time, values, CHOPPER, 1.1e-3, 10) == pytest.approx(74.0, rel=2e-3)
+    # the Fourier figure of the same triangle is 8/pi^2 of it, as the ripple row reads
+    assert measure.ripple_mvpp(time, values - slope * time, CHOPPER, 1.1e-3, 10) == pytest.approx(
+        74.0 * 8 / math.pi ** 2, rel=2e-3)
+
+
+def test_ripple_peak_to_peak_failures():
+    time, values = triangle_record(2e-3, 74e-3, 0.0)
+    with pytest.raises(MeasureError, match="record ends"):
+        measure.ripple_pp_mv(time, values, CHOPPER, 1.6e-3, 10)
+    with pytest.raises(MeasureError, match="finite"):
+        measure.ripple_pp_mv(time, np.where(time > 1.5e-3, np.nan, values), CHOPPER, 1.1e-3, 10)
+
+
 def test_tone_and_ripple_commands(tmp_path):
     time, source, positive, negative = tone_record()
     write_record(tmp_path / "tone.txt", "time", time,
@@ -228,6 +255,7 @@ def test_tone_and_ripple_commands(tmp_path):
     ripple = run_post(tmp_path, "ripple", "--file", "ripple.txt", "--out", "v(outp)", "--ref", "v(outn)",
                       "--start", "1.1e-3", "--frequency", "20e3", "--periods", "10")
     assert figure(ripple, "ripple_mvpp") == pytest.approx(2 * square_fundamental(20e-3, 0.2e-6) * 1e3, rel=2e-3)
+    assert figure(ripple, "ripple_pp_mv") == pytest.approx(40.0, rel=1e-3)
     short = run_post(tmp_path, "tone", "--file", "tone.txt", "--out", "v(outp)", "--input", "v(inp)",
                      "--start", "5e-3", "--frequency", "100", "--periods", "1")
     assert_fails(short, "record ends")
@@ -264,6 +292,27 @@ def test_cmrr_command(tmp_path):
     assert figure(result, "cmrr_db") == pytest.approx(100, abs=1e-4)
     assert figure(result, "current_shift_na") == pytest.approx(50, rel=1e-6)
     assert figure(result, "drift_uv") == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("bump", [3e-3, -3e-3])
+def test_cmrr_step_answer(tmp_path, bump):
+    time, output, sense = cmrr_record(1e-4)
+    # a one-period pulse two periods after the step, and a smaller one later of the other sign
+    period = 1 / CHOPPER
+    first = (time > 2.6e-3) & (time < 2.6e-3 + period)
+    second = (time > 2.8e-3) & (time < 2.8e-3 + period)
+    output = output + bump * first - 0.4 * bump * second
+    write_record(tmp_path / "cmrr.txt", "time", time,
+                 {"v(outp)": 1.65 + output / 2, "v(outn)": 1.65 - output / 2})
+    result = run_post(tmp_path, "cmrr", "--file", "cmrr.txt", "--out", "v(outp)", "--ref", "v(outn)",
+                      "--before", "0.4e-3", "--after", "3.0e-3", "--frequency", "20e3", "--periods", "20",
+                      "--step", "0.1", "--gain", "100", "--answer", "2.5e-3", "--answer-periods", "10")
+    # the pulse period's mean is the step plus the bump, 100 uV plus 30 uV at the input for 3 mV
+    assert figure(result, "step_peak_uv") == pytest.approx((1e-4 + bump) / 100 * 1e6, rel=1e-3)
+    late = run_post(tmp_path, "cmrr", "--file", "cmrr.txt", "--out", "v(outp)", "--ref", "v(outn)",
+                    "--before", "0.4e-3", "--after", "3.0e-3", "--frequency", "20e3", "--periods", "20",
+                    "--step", "0.1", "--gain", "100", "--answer", "4.9e-3", "--answer-periods", "10")
+    assert_fails(late, "record ends")
 
 
 @pytest.mark.parametrize("slope", [0.05, -0.05])
@@ -596,6 +645,29 @@ def test_noise_contributors_failures(tmp_path):
     (tmp_path / "garbled.txt").write_text("inoise_total = 1e-7\ninoise_total_x = abc\n")
     assert_fails(run_post(tmp_path, "contributors", "--files", "garbled.txt", "--bandwidth", "200"),
                  "not 'name = number'")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_group_density(tmp_path, order):
+    densities = {"n.xdut.xservo.xmfolp_sink.nsg13_hv_nmos": 15e-9, "n.xdut.xcore.xm1a.nsg13_hv_pmos": 23e-9,
+                 "n.xdut.xservo.xrgm.nr1": 11e-9, "n.xdut.xota.xrsp.nr1": 16e-9}
+    write_summary(tmp_path / "summary.txt", dict(list(densities.items())[::order]), 0.2)
+    totals = measure.read_summary(str(tmp_path / "summary.txt"))
+    assert measure.group_density(totals, 0.2, ".xservo.") == pytest.approx(math.hypot(15e-9, 11e-9), rel=1e-9)
+    result = run_post(tmp_path, "group", "--files", "summary.txt", "--bandwidth", "0.2",
+                      "--match", ".xservo.", "--scale", "1e9", "--name", "servo_nv")
+    assert figure(result, "servo_nv") == pytest.approx(math.hypot(15, 11), rel=1e-4)
+
+
+def test_group_density_failures(tmp_path):
+    write_summary(tmp_path / "summary.txt", {"n.xdut.xcore.xm1a.nsg13_hv_pmos": 23e-9}, 0.2)
+    assert_fails(run_post(tmp_path, "group", "--files", "summary.txt", "--bandwidth", "0.2",
+                          "--match", ".xservo.", "--name", "servo_nv"), "no noise device matches")
+    assert_fails(run_post(tmp_path, "group", "--files", "absent.txt", "--bandwidth", "0.2",
+                          "--match", ".xservo.", "--name", "servo_nv"), "missing file")
+    (tmp_path / "garbled.txt").write_text("inoise_total = 1e-7\ninoise_total_x = abc\n")
+    assert_fails(run_post(tmp_path, "group", "--files", "garbled.txt", "--bandwidth", "0.2",
+                          "--match", "x", "--name", "servo_nv"), "not 'name = number'")
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,76 @@
+* ============================================================================
+* offset_range.sp      Held output at the ends of the servo's range
+* ============================================================================
+.include circuits/jolt_lead.spice
+.include benches/fixture.spice
+.param hold=0 chp_hold=0 chp=1n clock_low=1 clock_high=1 supply_start=1 clock_start=0
+.param offset=300m
+
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+VCM       CM      0       {vdd/2}
+VOFFSETP  VINPS   CM      {offset/2}
+VOFFSETN  VINNS   CM      {-offset/2}
+
+.save v(voutp) v(voutn) v(chpp) v(chpn) i(vdd)
+.option trtol=20 method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
+
+.control
+* The servo settles on 1 nF with the clock held in each phase, at +300 mV
+* and at -300 mV of electrode offset. The integrator slews at about
+* 0.2 V/ms, so the pins need 3 to 4 ms to reach the ends of their range,
+* and each run lasts 10 ms.
+foreach offset_value 0.3 -0.3
+  alterparam offset = $offset_value
+  foreach phase 1 2
+    alterparam clock_low = 1
+    alterparam clock_high = 1
+    if $phase = 2
+      alterparam clock_low = 0
+      alterparam clock_high = 0
+    end
+    reset
+    optran 0 0 0 0.02u 0.05m 0
+    tran 2u 10m
+    let run_stop = 0
+    let run_stop = time[length(time) - 1]
+    if run_stop < 10m - 1n
+      echo "error: $offset_value V, phase $phase run stopped at $&run_stop s"
+      quit 1
+    end
+    let output = v(voutp) - v(voutn)
+    let servo = v(chpp) - v(chpn)
+    let supply = -i(vdd)
+
+    * meas keeps an old value when it fails, so each result starts as a marker
+    let output_early = 1e30
+    let output_late = 1e30
+    let servo_late = 1e30
+    let supply_late = 1e30
+    meas tran output_early avg output from=9.5m to=9.75m
+    meas tran output_late avg output from=9.75m to=10m
+    meas tran servo_late avg servo from=9.75m to=10m
+    meas tran supply_late avg supply from=9.75m to=10m
+    let measured = abs(output_early) + abs(output_late) + abs(servo_late) + abs(supply_late)
+    if measured > 1e29
+      echo "error: a phase $phase measure failed"
+      quit 1
+    end
+
+    * A servo still slewing at the end is not a settled point.
+    let output_step = abs(output_late - output_early)
+    if output_step > 1m
+      echo "error: $offset_value V, phase $phase output moved $&output_step V between the last windows"
+      quit 1
+    end
+    let figure = output_late*1000
+    echo "output_mv = $&figure"
+    let figure = servo_late*1000
+    echo "servo_mv = $&figure"
+    let figure = supply_late*1e6
+    echo "supply_ua = $&figure"
+  end
+end
+.endc
+.end

@@ -89,7 +89,7 @@ The tests, the measurement scripts' unit tests and then `signoff run` on each co
 
     make test
 
-One bench at one corner is `make bench BENCH=ripple CORNER=ss_3v0_0c`. The records kept outside CI are `make cmrr-zero-step` and `make held-points`.
+One bench at one corner is `make bench BENCH=ripple CORNER=ss_3v0_0c`. The records kept outside CI are `make cmrr-zero-step` and `make held-points`. The block benches in `benches/blocks/` print the figures of each leaf in its real load, for example `make bench BENCH=block_chopper`. No row reads them, and `make crossings` runs them outside CI at the crossed corners that `benches/blocks/crossings.toml` declares, one folder per run under `build/crossings/`.
 
 ## 6 Files
 
@@ -97,6 +97,7 @@ One bench at one corner is `make bench BENCH=ripple CORNER=ss_3v0_0c`. The recor
 |---|---|
 | `circuits/` | one leaf subcircuit a file, and the top cell |
 | `benches/` | ngspice decks, their shared fixture and scripts, and the Python measurements |
+| `benches/blocks/` | one bench per leaf and the configuration of the crossed corners |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurements, their cases, and the planted fault |
 | `doc/` | the design review and the design notes |

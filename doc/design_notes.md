@@ -1,6 +1,6 @@
 # jolt-lead design notes
 
-Each entry is a design failure met while building the first whole circuit, with its cause and the fix now in the netlists or benches.
+Each entry is a design failure met while building the circuit, with its cause and the fix now in the netlists or benches. Entries 1 to 11 belong to the first circuit, whose servo drove injection resistors from voltage buffers, and entries 12 on to the current-injection servo.
 
 ## 1 Outputs stuck high
 
@@ -129,4 +129,42 @@ The cmrr bench opened its second window 0.5 ms after the common-mode step. The d
 | largest shortfall among the samples | 7.98 (sample 8) | 0.41 (sample 8) | 0.08 (sample 6) | |
 
 The second window now opens 1 ms after the step, where it read at most 0.41 dB low in these runs, on the safe side, and the run is 0.5 ms longer. The tail itself, a differential answer to a common-mode step in a circuit without mismatch, is the common-mode loops' business and is looked at with them.
+
+## 12 Follower oscillation at low idle current
+
+The servo's transconductor copies V(CHPP) and V(CHPN) onto the ends of a 267 kΩ resistor with two class-AB followers, and output devices twice the size of the followers' own carry the resistor's current, doubled, into the degeneration nodes. The first draft idled the followers' output stages at 0.05 µA so that the copies would idle at 0.1 µA. The followers then oscillated at about 17 kHz while the resistor carried no current, with ±15 mV of common mode on the pins and the nmos gates swinging from 0.42 to 0.69 V (whole circuit at tt, held phase 1, transient from zero). Its Miller zero resistor had been sized for the old buffers' 0.5 µA idle, 145 kΩ, while 1/gm of the output stage at 0.05 µA is about 670 kΩ, so the zero lay in the right half-plane near 20 kHz, the loop's crossover.
+
+The following table gives the peak-to-peak of one follower's output at idle and 0.2 to 0.3 ms after a 50 mV step of one pin, for the variants that were tried (the servo leaf alone with ideal pin sources and its outputs held at 2.3 V, transient, schematic). A value of a few microvolts or less at idle is a quiet loop.
+
+| Variant | Idle, tt / ss_3v0_0c / ff_3v6_70c (µV) | After the step, tt / ss / ff (µV) |
+|---|---|---|
+| 0.05 µA idle, 145 kΩ zero resistor, 14 pF Miller | 141,600 / 130,500 / 162,000 | 300 / 100 / 300 |
+| 0.05 µA, 1 MΩ zero resistor, 14 pF | 26,400 / 11,900 / 45,200 | 200 / 100 / 300 |
+| 0.05 µA, 1 MΩ, 28 pF | 80 / 20 / 2,095 | 1,880 / 1,458 / 2,725 |
+| 0.1 µA, 1 MΩ, 14 pF | 0 / 0 / 0 | 102 / 111 / 165 |
+| 0.1 µA, 1 MΩ, 28 pF (the circuit) | 1 / 1 / 0 | 1,470 / 1,645 / 2,083 |
+| 0.1 µA, 1 MΩ, 28 pF, tail 0.1 µA in place of 0.3 µA | 70,840 / 247,712 / 77,856 (with 14 pF) | |
+| 0.1 µA, 1 MΩ, 28 pF, tail 0.2 µA | 132 / 123 / 95 | 2,477 / 1,923 / 3,141 |
+
+The followers idle at 0.1 µA with a 1 MΩ zero resistor, so the copies idle at 0.2 µA. The larger bypass capacitor between the two output gates (60 µm square) made every variant oscillate, and a smaller one (12 µm square in place of 26) is used. The tail stays at 0.3 µA, because the pole of the large mirror load falls towards the crossover with less current. The 28 pF Miller capacitor slows the followers' answer to a step to a few hundred microseconds, which the 0.5 Hz servo does not see, and it took the held noise at ss_3v0_0c and 70 °C from 89.08 to 88.20 nV/√Hz (`signoff sim` of the noise bench on copies of the working tree).
+
+## 13 The copies pulled the core's sources to ground at power-up
+
+With the followers stable, every held bench of the whole circuit at tt stopped in its transient operating point with "timestep too small", and the ac bench's operating point at ss_3v0_0c came out with both outputs high. In a transient from zero the input pair's source nodes SA1 and SB1 fell to 0.02 to 0.16 V within 2 µs and stayed there for 20 to 50 µs (tt, held phase 1). The nmos copies did it. The nmos stack of the class-AB control was fed by the bias cell's pmos output, which came up about 40 µs after the pmos stack, and until then the floating class-AB pair and the bypass capacitor held the nmos output gates near 1.2 to 1.7 V, where the copies sink tens of microamps. The single 25 nA sink on each nmos gate discharges its 0.6 pF only in about 30 µs.
+
+Three changes fixed it. The nmos stack is fed from a copy of the servo's own pmos stack, so both rise together, and the bias cell's separate servo output was removed, with no change of supply current. The copies' cascode gates come from the long-channel reference, the last bias to rise, so the copies carry no current until the followers have settled. The bypass capacitor between the output gates is smaller. A transient from zero at tt now runs to its end with the nodes at their operating point after 0.2 ms, and the held benches start again from a 1 ms transient operating point in 0.5 µs steps. Biasing the followers' tails and class-AB sinks from the fast stack diode instead, which was tried first, also cured the start, but their short 2 µm by 12 µm units added noise through the nmos output gates and took the held noise at ss_3v0_0c and 70 °C from 89.1 to 91.5 nV/√Hz, above the limit, so the tails and sinks stay long-channel units of the slow reference.
+
+## 14 Outputs stuck high as a stable state
+
+With the injection resistors gone, the latch of entry 1 came back as a stable state. At ss_3v0_0c the held operating point settled with both outputs at 2.950 V, and a transient started from it stayed there for 2 ms. With the feedback pair starved, each cascode branch must carry the 5 µA of the folding sink less the 2 µA of the input pair, 3 µA, through the first-stage load and its 200 kΩ degeneration, which leaves at most VDD − 0.6 V for the output stage's gate, so the output pmos stays on whatever the CMFB asks (first-stage node 2.047 V, load top 2.359 V, CMFB tail fully steered). The 1:3 CMFB pair of entry 1 only helps while the load has room to deliver that current.
+
+The load degeneration is now 100 kΩ, and the CMFB's replica 200 kΩ, so that in the latch the load's drop is about 0.3 V and its gate can rise far enough to turn the output pmos off. With it the held operating points come out right at all three corners, and the whole circuit recovers from a kick of 30 µA into each output for 0.3 ms, which drives both outputs above VDD, within the run at tt, ss_3v0_0c and ff_3v6_70c (the ac bench's deck with two current sources added, run by hand, schematic). The load's thermal noise rises by √2; it is in the held noise row.
+
+## 15 Supply current at +50 mV
+
+The followers carry the resistor's current, half the injected current, on top of the copies, so at +50 mV of offset the new servo drew 0.625 µA more than the old one, and the supply came out at 25.88 µA at tt and about 26.2 µA at ff_3v6_70c (chopped idd bench at 3.3 V and 27 °C, schematic), against 26 µA. The held supply at zero offset was the same as the old circuit's within 0.06 µA (23.91 against 23.97 µA at tt). The cascode-gate feeds were halved to 25 nA, the nmos stack of the class-AB control runs at 0.125 µA with its devices halved, and the core's four active-cascode followers sink 0.25 µA each in place of 0.5 µA, the reference diode's own size, which lowers the pairs' Vsd from 401 to 351 mV at tt (core block bench).
+
+## 16 Settling at the ends of the servo's range
+
+The offset_range bench settles the servo on 1 nF with the clock held. At ss_3v0_0c its output still moved 1.04 mV between the last two quarter-millisecond windows of an 8 ms run, at 2.3 and 1.3 mV, because the integrator slews at about 0.2 V/ms and the pins travel about 0.5 V each. The run now lasts 10 ms.
 
