@@ -417,18 +417,26 @@ def loop_gain_peak_db(loop):
     return 20.0 * math.log10(peak)
 
 
-def phase_margin(frequency, loop):
-    """Phase margin in degrees at the first fall of |T| through 1."""
+def _negative_loop(frequency, loop):
+    """Checked arrays of a loop that is negative feedback at its first frequency."""
     frequency = np.asarray(frequency, dtype=float)
     loop = np.asarray(loop, dtype=complex)
-    if len(frequency) < 2 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+    if len(frequency) < 2 or len(loop) != len(frequency):
+        raise MeasureError("a loop needs at least two frequencies, one value each")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise MeasureError("frequencies must be positive and rising")
+    _finite(loop, "loop gain")
     # a negative loop starts near 0 degrees, or near -90 with an integrator
     start_phase = math.degrees(np.angle(loop[0]))
     if not -135.0 < start_phase < 45.0:
         raise MeasureError(
             f"loop is not negative feedback at {frequency[0]:g} Hz (T = {loop[0]:.4g})")
+    return frequency, loop
 
+
+def phase_margin(frequency, loop):
+    """Phase margin in degrees at the first fall of |T| through 1."""
+    frequency, loop = _negative_loop(frequency, loop)
     magnitude = np.abs(loop)
     falls = np.flatnonzero((magnitude[:-1] >= 1.0) & (magnitude[1:] < 1.0))
     if len(falls) == 0:
@@ -442,3 +450,25 @@ def phase_margin(frequency, loop):
     crossing = phase[index] + fraction * (phase[index + 1] - phase[index])
     return float(_finite(180.0 + math.degrees(crossing), "phase margin"))
 
+
+
+# A negative loop whose |T| stays below one cannot reach -1 at any phase, so
+# its margin is the largest that a phase margin can be.
+BELOW_UNITY_MARGIN = 180.0
+
+
+def loop_margin(frequency, loop):
+    """Phase margin in degrees, and a note for a loop that stays below unity.
+
+    A loop with a crossover gives its phase margin and no note. A negative
+    loop whose |T| stays below one gives BELOW_UNITY_MARGIN and a note with
+    its peak. A positive loop fails either way.
+    """
+    frequency, loop = _negative_loop(frequency, loop)
+    magnitude = np.abs(loop)
+    if np.max(magnitude) >= 1.0:
+        return phase_margin(frequency, loop), ""
+    peak = int(np.argmax(magnitude))
+    note = (f"|T| stays below 1, at most {20.0 * math.log10(magnitude[peak]):.1f} dB "
+            f"at {frequency[peak]:.3g} Hz, so pm_deg is {BELOW_UNITY_MARGIN:g}")
+    return BELOW_UNITY_MARGIN, note

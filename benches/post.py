@@ -173,15 +173,16 @@ def command_loop(arguments):
 
 
 def loop_figure(voltage_name, current_name, below_unity, lowest):
-    """pm_deg of one probe's two runs, or the peak gain of a loop below unity.
+    """pm_deg of one probe's two runs and its note, or the peak gain of a loop below unity.
 
     Only frequencies from lowest up are used, so that a loop can be read
     above the band where the servo takes the gain away.
     """
     frequency, loop = probe_loop(voltage_name, current_name, "side_a", "side_b", "probe", lowest)
     if below_unity:
-        return ("loop_gain_max_db", measure.loop_gain_peak_db(loop))
-    return ("pm_deg", measure.phase_margin(frequency, loop))
+        return ("loop_gain_max_db", measure.loop_gain_peak_db(loop)), ""
+    margin, note = measure.loop_margin(frequency, loop)
+    return ("pm_deg", margin), note
 
 
 def command_stability(arguments):
@@ -190,11 +191,14 @@ def command_stability(arguments):
     for phase in arguments.phases:
         for loop in arguments.loops + arguments.below_unity:
             stem = f"{loop}_phase{phase}"
-            name, value = loop_figure(
-                f"{stem}_voltage.txt", f"{stem}_current.txt", loop in arguments.below_unity,
-                arguments.lowest)
-            print(f"loop {loop}, phase {phase}", file=sys.stderr)
-            figures.append((name, value))
+            try:
+                figure, note = loop_figure(
+                    f"{stem}_voltage.txt", f"{stem}_current.txt", loop in arguments.below_unity,
+                    arguments.lowest)
+            except MeasureError as error:
+                raise MeasureError(f"loop {loop}, phase {phase}: {error}")
+            print(f"loop {loop}, phase {phase}" + (f": {note}" if note else ""), file=sys.stderr)
+            figures.append(figure)
     return figures
 
 
@@ -312,7 +316,9 @@ def parser():
 
     command = add("stability", command_stability,
                   "loops from LOOP_phaseN_voltage.txt and _current.txt, prints pm_deg")
-    command.add_argument("--loops", nargs="*", default=[], help="loops with a crossover")
+    command.add_argument("--loops", nargs="*", default=[],
+                         help=f"loops printed as pm_deg, {measure.BELOW_UNITY_MARGIN:g} for a "
+                              "negative loop that stays below unity")
     command.add_argument("--below-unity", nargs="*", default=[],
                          help="loops whose gain stays below 1, printed as loop_gain_max_db")
     command.add_argument("--phases", nargs="+", required=True, help="held phases")

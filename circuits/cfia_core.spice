@@ -10,7 +10,7 @@
 * ----------------------------------------------------------------------------
 * The cascode gate sits one resistor drop below the source diode, so each
 * branch source keeps about 0.35 V and its drain is fixed to VDD.
-XMPB    VBP   VBP   VDD   VDD   sg13_hv_pmos w=0.66u l=4u  as=0.22p ad=0.22p ps=2.0u pd=2.0u   ; 1/8 of branch source, narrow-width corrected
+XMPB    VBP   VBP   VDD   VDD   sg13_hv_pmos w=2.34u l=4u  as=0.8p  ad=0.8p  ps=5.4u pd=5.4u   ; reference and both M4 followers, 2.0 uA branches
 XRC     VBP   IBP   VSS         rhigh        w=0.5u  l=426u b=0                                 ; 0.29 V shift at 0.25 uA
 XWBIAS  IBP   VSS   cparasitic  c=20f
 XMNB    IBN   IBN   VSS   VSS   sg13_hv_nmos w=1u    l=8u  as=0.34p ad=0.34p ps=2.7u pd=2.7u   ; follower sink reference
@@ -50,8 +50,12 @@ XRS4B   SMID4 SB4   VSS   rppd  w=2u l=153.8u b=0
 * Vsd = Vgs(follower) - Vsg(cascode), about 0.38 V, whatever the input.
 XMFA1   VDD   SA1   GA1   VSS   sg13_hv_nmos w=2u  l=4u  as=0.68p ad=0.68p ps=4.7u pd=4.7u     ; body effect sets the shift
 XMFB1   VDD   SB1   GB1   VSS   sg13_hv_nmos w=2u  l=4u  as=0.68p ad=0.68p ps=4.7u pd=4.7u
-XMFA4   VDD   SA4   GA4   VSS   sg13_hv_nmos w=2u  l=4u  as=0.68p ad=0.68p ps=4.7u pd=4.7u
-XMFB4   VDD   SB4   GB4   VSS   sg13_hv_nmos w=2u  l=4u  as=0.68p ad=0.68p ps=4.7u pd=4.7u
+* The feedback pair's followers draw their current through the source
+* diode. When the taps' common mode rises, their sinks take a little more
+* and all four branch sources follow, which outweighs the cascoded sources'
+* own loss and makes the tap common-mode path negative.
+XMFA4   VBP   SA4   GA4   VSS   sg13_hv_nmos w=2u  l=4u  as=0.68p ad=0.68p ps=4.7u pd=4.7u
+XMFB4   VBP   SB4   GB4   VSS   sg13_hv_nmos w=2u  l=4u  as=0.68p ad=0.68p ps=4.7u pd=4.7u
 XMKA1   GA1   IBN   VSS   VSS   sg13_hv_nmos w=1u  l=8u  as=0.34p ad=0.34p ps=2.7u pd=2.7u     ; 0.25 uA follower sink, the reference's own size
 XMKB1   GB1   IBN   VSS   VSS   sg13_hv_nmos w=1u  l=8u  as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XMKA4   GA4   IBN   VSS   VSS   sg13_hv_nmos w=1u  l=8u  as=0.34p ad=0.34p ps=2.7u pd=2.7u
@@ -60,6 +64,16 @@ XMCASA1 IOUTP GA1   DA1   DA1   sg13_hv_pmos w=40u l=1u  as=13.6p ad=13.6p ps=80
 XMCASB1 IOUTN GB1   DB1   DB1   sg13_hv_pmos w=40u l=1u  as=13.6p ad=13.6p ps=80.7u pd=80.7u
 XMCASA4 IOUTN GA4   DA4   DA4   sg13_hv_pmos w=40u l=1u  as=13.6p ad=13.6p ps=80.7u pd=80.7u   ; feedback crosses over
 XMCASB4 IOUTP GB4   DB4   DB4   sg13_hv_pmos w=40u l=1u  as=13.6p ad=13.6p ps=80.7u pd=80.7u
+
+* ----------------------------------------------------------------------------
+* Feedback-pair clamps
+* ----------------------------------------------------------------------------
+* With the taps near VDD the feedback pair turns off. Each clamp then takes
+* its branch current to the same folded node, so the folded nodes keep
+* their current and the outputs cannot latch high. Bulk on VDD, it stays
+* off until its source reaches the branch cascode's.
+XMCLA4  IOUTN IBP   SA4   VDD   sg13_hv_pmos w=20u l=2u  as=6.8p  ad=6.8p  ps=40.7u pd=40.7u   ; twin of the branch cascode
+XMCLB4  IOUTP IBP   SB4   VDD   sg13_hv_pmos w=20u l=2u  as=6.8p  ad=6.8p  ps=40.7u pd=40.7u
 
 * ----------------------------------------------------------------------------
 * Gain divider

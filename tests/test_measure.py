@@ -586,6 +586,62 @@ def test_stability_command_failures(tmp_path):
                  "not numeric")
 
 
+def test_loop_margin_below_unity():
+    frequency = np.logspace(0, 6, 61)
+    weak = 0.5 / (1 + 1j * frequency / 1e3)
+    margin, note = measure.loop_margin(frequency, weak)
+    assert margin == measure.BELOW_UNITY_MARGIN == 180
+    assert "at most -6.0 dB at 1 Hz" in note
+    # a peak away from the first frequency is named where it lies
+    resonant = 0.05 / (1 - (frequency / 1e4) ** 2 + 0.1j * frequency / 1e4)
+    margin, note = measure.loop_margin(frequency, resonant)
+    assert margin == 180
+    assert "at most -6.0 dB at 1e+04 Hz" in note
+    with pytest.raises(MeasureError, match="not negative"):
+        measure.loop_margin(frequency, -weak)
+    # a loop with a crossover gives its phase margin and no note
+    loop = 1e3 / (1j * frequency) / (1 + 1j * frequency / 1e4)
+    margin, note = measure.loop_margin(frequency, loop)
+    assert margin == pytest.approx(measure.phase_margin(frequency, loop), abs=1e-12)
+    assert 80 < margin < 90 and note == ""
+    with pytest.raises(MeasureError, match="two frequencies"):
+        measure.loop_margin(frequency[:1], loop[:1])
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.loop_margin(frequency, np.where(frequency > 1e3, np.nan, loop))
+
+
+def test_stability_command_prints_every_loop(tmp_path):
+    frequency = np.logspace(0, 8, 801)
+    steady = probe_runs(frequency, 2000, 1e3, 2e5, 10e3, 10e3)
+    marginal = probe_runs(frequency, 2000, 1e3, 2e4, 10e3, 10e3)
+    weak = probe_runs(frequency, 0.2, 1e3, 2e5, 10e3, 10e3)
+    for phase, first in {1: steady, 2: marginal}.items():
+        write_loop_runs(tmp_path, f"alpha_phase{phase}", frequency, *first)
+        write_loop_runs(tmp_path, f"weak_phase{phase}", frequency, *weak)
+    steady_margin = two_pole_margin(1000, 1e3, 2e5)
+    marginal_margin = two_pole_margin(1000, 1e3, 2e4)
+    for loops, expected in (
+            (["alpha", "weak"], [steady_margin, 180, marginal_margin, 180]),
+            (["weak", "alpha"], [180, steady_margin, 180, marginal_margin])):
+        result = run_post(tmp_path, "stability", "--loops", *loops, "--phases", "1", "2")
+        assert result.returncode == 0, result.stderr
+        margins = [float(line.split(" = ")[1]) for line in result.stdout.splitlines()
+                   if line.startswith("pm_deg")]
+        assert margins == pytest.approx(expected, abs=0.05)
+        # the weak loop is half of 0.2 once the break loads it
+        assert "loop weak, phase 2: |T| stays below 1, at most -20.0 dB" in result.stderr
+
+
+def test_stability_command_positive_loop_fails(tmp_path):
+    frequency = np.logspace(0, 8, 801)
+    write_loop_runs(tmp_path, "alpha_phase1", frequency,
+                    *probe_runs(frequency, 2000, 1e3, 2e5, 10e3, 10e3))
+    write_loop_runs(tmp_path, "weak_phase1", frequency,
+                    *probe_runs(frequency, -0.2, 1e3, 2e5, 10e3, 10e3))
+    assert_fails(run_post(tmp_path, "stability", "--loops", "alpha", "weak", "--phases", "1"),
+                 "loop weak, phase 1: loop is not negative feedback")
+
+
 @pytest.mark.parametrize("low, high", [(0.9, 1.1), (1.1, 0.9)])
 def test_toneshift_command(tmp_path, low, high):
     time, source, positive, negative = tone_record()
@@ -723,3 +779,16 @@ def test_ngspice_probe_and_tone(tmp_path):
     result = run_post(tmp_path, "tone", "--file", "tone.txt", "--out", "v(amplified)",
                       "--input", "v(tone)", "--start", "10e-3", "--frequency", "100", "--periods", "2")
     assert figure(result, "gain_db") == pytest.approx(40, abs=1e-6)
+
+
+def test_ngspice_pair_probes(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not installed, so this check cannot run"
+    deck = os.path.join(CASES, "loop_pair.sp")
+    run = subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    # half the sum and half the difference, as the stability bench takes them
+    result = run_post(tmp_path, "stability", "--loops", "cm", "dm", "--phases", "1")
+    assert result.returncode == 0, result.stderr
+    margins = [float(line.split(" = ")[1]) for line in result.stdout.splitlines()]
+    assert margins == pytest.approx(
+        [two_pole_margin(500, 1e3, 1e6), two_pole_margin(200, 1e3, 1e5)], abs=0.02)

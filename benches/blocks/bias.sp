@@ -28,16 +28,16 @@ if abs(output_cm) > 0.05 | abs(output_dm) > 0.2
 end
 
 * sinks
-let ibp_core  = @n.xdut.xbias.xmncore.nsg13_hv_nmos[ids]*1e6
-let ibp_ota   = @n.xdut.xbias.xmnota.nsg13_hv_nmos[ids]*1e6
-let ibp_servo = @n.xdut.xbias.xmnservo.nsg13_hv_nmos[ids]*1e6
+let ibp_core  = @n.xdut.xloops.xbias.xmncore.nsg13_hv_nmos[ids]*1e6
+let ibp_ota   = @n.xdut.xloops.xbias.xmnota.nsg13_hv_nmos[ids]*1e6
+let ibp_servo = @n.xdut.xloops.xbias.xmnservo.nsg13_hv_nmos[ids]*1e6
 echo "ibp_core_ua = $&ibp_core"
 echo "ibp_ota_ua = $&ibp_ota"
 echo "ibp_servo_ua = $&ibp_servo"
 
 * sources
-let ibn_core  = @n.xdut.xbias.xmpcore.nsg13_hv_pmos[ids]*1e6
-let ibn_ota   = @n.xdut.xbias.xmpota.nsg13_hv_pmos[ids]*1e6
+let ibn_core  = @n.xdut.xloops.xbias.xmpcore.nsg13_hv_pmos[ids]*1e6
+let ibn_ota   = @n.xdut.xloops.xbias.xmpota.nsg13_hv_pmos[ids]*1e6
 echo "ibn_core_ua = $&ibn_core"
 echo "ibn_ota_ua = $&ibn_ota"
 .endc

@@ -4,11 +4,11 @@
 * The whole amplifier, with a series source between the divider taps and the
 * feedback chopper. The forward gain is read from the chopper's side of the
 * source to the outputs, so the divider stays on the OTA as its real load.
-.include benches/fixture_probe.spice
+.include circuits/jolt_lead.spice
 .param chp=1u clock_low=1 hold=0 chp_hold=0
 
 * ----------------------------------------------------------------------------
-* Shared sources
+* Sources and loads
 * ----------------------------------------------------------------------------
 VDD       VDD     0       {vdd}
 VREFSRC   VREFS   0       {vdd/2}
@@ -17,17 +17,31 @@ VCLK      CLKS    0       {vdd*clock_low}
 RCLK      CLKS    CLK     1k
 VCM       VINPS   0       {vdd/2}
 VZERO     VINNS   VINPS   0
+RSRCP     VINPS   VINP    1k
+RSRCN     VINNS   VINN    1k
+IBIAS     VDD     IBIAS   1u
+RBIAS     VDD     IBIAS   100meg
+CBIAS     IBIAS   0       2p
+CHP       CHPP    CHPN    {chp}
+CPINP     CHPP    0       5p
+CPINN     CHPN    0       5p
+CLOADP    VOUTP   0       5p
+CLOADN    VOUTN   0       5p
 
 * ----------------------------------------------------------------------------
 * Amplifier, loop broken at the taps
 * ----------------------------------------------------------------------------
-XAMP      VDD VREF CLK VINPS VINNS probed_amplifier vfbp=0.5 vfbn=-0.5
+VLOOPP    TAPP    FEEDBACKP dc 0 ac 0.5
+VLOOPN    TAPN    FEEDBACKN dc 0 ac -0.5
+XAMP      VINP VINN VOUTP VOUTN VREF IBIAS CLK CHPP CHPN VDD 0
++         TAPP FEEDBACKP TAPN FEEDBACKN VOUTP VOUTN OUTCM OUTCM
++         VOUTP VOUTN FOLLOWP FOLLOWP FOLLOWN FOLLOWN SERVOCM SERVOCM jolt_lead_loops
 
 * The servo loop, closed through the core, bends the forward gain up to
 * about 100 Hz, so it is opened for the gain by holding C_HP at its
 * settled voltage.
-RHOLD     XAMP.CHPP CHPHOLD {1e15*(1-hold)+1}
-VHOLD     CHPHOLD XAMP.CHPN {chp_hold}
+RHOLD     CHPP    CHPHOLD {1e15*(1-hold)+1}
+VHOLD     CHPHOLD CHPN    {chp_hold}
 
 .option trtol=20 method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
 
@@ -35,8 +49,8 @@ VHOLD     CHPHOLD XAMP.CHPN {chp_hold}
 * held phase 1, operating point from a 1 ms transient as in the ac bench
 optran 0 0 0 0.5u 1m 0
 op
-let output_cm = (v(xamp.voutp) + v(xamp.voutn))/2
-let output_dm = v(xamp.voutp) - v(xamp.voutn)
+let output_cm = (v(voutp) + v(voutn))/2
+let output_dm = v(voutp) - v(voutn)
 if abs(output_cm - v(vref)) > 0.05 | abs(output_dm) > 0.2
   echo "error: operating point off, cm $&output_cm dm $&output_dm"
   quit 1
@@ -54,13 +68,13 @@ echo "sink_vdsat_mv = $&sink_vdsat"
 echo "output_cm_v = $&output_cm"
 
 * forward gain from the feedback chopper's input to the outputs, servo held
-let held = v(xamp.chpp) - v(xamp.chpn)
+let held = v(chpp) - v(chpn)
 alterparam hold = 1
 alterparam chp_hold = $&held
 reset
 optran 0 0 0 0.5u 1m 0
 ac dec 20 0.01 100meg
-let forward = (v(xamp.voutp) - v(xamp.voutn))/(v(xamp.tapp_b) - v(xamp.tapn_b))
+let forward = (v(voutp) - v(voutn))/(v(feedbackp) - v(feedbackn))
 let forward_db = db(forward)
 meas ac gain_dc_db find forward_db at=0.01
 meas ac gain_100hz_db find forward_db at=100

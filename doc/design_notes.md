@@ -8,6 +8,8 @@ The first held operating point of the core and the output OTA settled with both 
 
 The CMFB pair is now ratioed 1:3 with a 2 µA tail. At balance the load mirror carries a quarter of the tail, and fully steered it gives the loads four times their idle current, which pulls the first stage up out of the state.
 
+The CMFB only pulled the amplifier out once it was in the state, and every start from a supply ramp passed through it, because the outputs follow the ramp to VDD before the bias is up. A clamp on each of the feedback pair's sources now removes the state itself (section 9). With the taps at VDD the feedback pair is off, and each clamp, a twin of the branch cascode with its gate on the cascode line and its bulk on VDD, carries the branch current to the folded node that the feedback pair would have fed. In a sweep of the taps' common mode with the core alone, the folded nodes keep 8.24 µA up to VDD at ss_3v0_0c, where they fell to 4.03 µA before. In normal operation the clamp's source sits 0.32 V (ss_3v0_0c) to 0.93 V (ff_3v6_70c) below the cascode's source, and it carries no measurable current.
+
 ## 2 Held operating points did not converge
 
 Newton's method, gmin stepping and source stepping all failed on the whole circuit, and ngspice then fell back on its transient operating point, whose default 10 µs run left the Miller and servo nodes unsettled. With a full set of node voltages from a transient as `.nodeset` the operating point converged, so the circuit itself was sound.
@@ -55,7 +57,7 @@ The NAND stack midpoints of the phase generator keep their 5 fF of estimated wir
 
 ## 6 Probes inside the leaves
 
-The first servo had zero-valued probe sources inside the cell. They were taken out, because no ideal source may sit inside a block. The integrator's CMFB loop is brought out to two ports (CMFBOUT, CMFBIN) that the top level joins, and the stability bench repeats the top level with its probes at the nets between the leaves.
+The first servo had zero-valued probe sources inside the cell. They were taken out, because no ideal source may sit inside a block. The integrator's CMFB loop is brought out to two ports (CMFBOUT, CMFBIN). The stability bench first repeated the top level in a copy of its own with the probed nets renamed, and nothing checked that the copy agreed with `jolt_lead`. Now `circuits/jolt_lead.spice` holds `jolt_lead_loops`, which has every instance and brings out each loop's break point, at a net between two leaves, as a pair of ports. `jolt_lead` is one instance of it with each pair joined, and the stability bench puts its probes between the pairs of the same subcircuit.
 
 ## 7 Start-up surge of servo common-mode current
 
@@ -65,9 +67,33 @@ From a supply ramp the outputs first sat at VDD for about 130 µs, until the CMF
 
 The first whole circuit gave 90.1 nV/√Hz at ss_3v0_0c and 70 °C, above the 90 nV/√Hz limit. The largest new terms were the servo buffers, whose 21 kHz loop passed their input-stage noise to the injection nodes at the chopping frequency (about 45 nV/√Hz for the pair). Three times the buffers' Miller capacitance puts their loop near 7 kHz, and 0.7 V of sink degeneration instead of 0.5 V lowers the folding sinks' term. The figure is now 80.7 nV/√Hz there.
 
-## 9 Loops that share the divider midpoint
+## 9 Common-mode loops
 
-The output CMFB senses the gain divider's midpoint, which also feeds the taps, and through them the feedback pair closes a weak positive common-mode loop (a return ratio of 1.5·10⁻⁵ with the CMFB closed). With the CMFB broken at its input, that second loop has the whole OTA's common-mode gain and its return ratio reaches one, so Tian's result at either break point is degenerate below a few kilohertz and starts near 180°. The stability bench therefore prints the current-feedback loop from 100 Hz up, where the servo no longer takes its gain away, and leaves these two common-mode loops on the pending list until they are broken where their paths do not cross.
+The output CMFB senses the gain divider's midpoint, and the taps feed the feedback pair, whose cascoded branch sources lose a little current as their drains rise with the taps. The second path was positive. With the CMFB closed its return ratio was 1.45·10⁻⁶ at tt, 1.90·10⁻⁶ at ss_3v0_0c and 3.66·10⁻⁶ at ff_3v6_70c, and with the CMFB open it was 3.6 to 5.8, which let the CMFB break start near 180° (stability bench at the OTA outputs, the taps and the divider midpoint, held phase 1, decks built by hand from the bench, schematic). In a sweep of the taps' common mode with the core alone, the folded nodes' current fell by 0.032 nS at tt.
+
+The feedback pair's followers now draw their 1 µA through the branch-source diode, which is 3.9 µm wide in place of 0.66 µm so that the branches keep 2.0 µA. When the taps rise, the followers' sinks take a little more current and all four branch sources follow, so the folded nodes' current rises by 55 to 68 nS, far more than the cascoded sources lose, and the tap path is negative. The branch currents are 2.054 to 2.068 µA over the three corners, against 2.016 to 2.113 µA before, and the supply current is unchanged (held operating points run by hand). The clamps of section 1 remove the latch that the path could still reach at the rail.
+
+The stability bench breaks three common-mode loops. The following table lists them with their figures from `signoff sim signoff/jolt_lead.toml stability` at each corner, on the schematic.
+
+| Loop | Break | tt | ss_3v0_0c | ff_3v6_70c |
+|---|---|---|---|---|
+| `output_cm`, every path from the outputs open | OTA outputs into the divider, servo and pins | 114.1° | 103.1° | 122.1° |
+| `cmfb`, the CMFB alone, the tap path closed | divider midpoint into the CMFB | 113.7° | 102.8° | 122.9° |
+| `tap_cm`, the tap path alone, the CMFB closed | taps into the feedback chopper | T = +2.8·10⁻³ | T = +3.2·10⁻³ | T = +2.5·10⁻³ |
+
+The tap path's return ratio stays below one at every frequency, at most -32.2 dB near 0.9 MHz. A negative loop whose |T| stays below one cannot reach -1 at any phase, so the post script prints its pm_deg as 180 and names its peak in the log. A positive loop fails the bench whatever its gain. The current-feedback loop is still read from 100 Hz up, where the servo no longer takes its gain away.
+
+In the first bench every copy shared the reference line, 1 kΩ from its source. The current runs' 1 A injections gave AC swings of kilovolts, which reached the other copies through the CMFB's reference gate, and every common-mode break then showed |1 + T| near 0.09 close to 0.9 MHz. A 1 mV step of the probe source in a transient showed no ringing there. Each copy now has its own reference, clock and electrode sources.
+
+A start from a supply ramp still leaves the outputs at VDD for a while, because the bias cell's decoupled PMOS gate line brings up the CMFB's tail about 30 µs after the ramp. The following table gives the time at which the outputs last stood within 0.1 V of VDD, from the startup bench's record (before the change, its deck run by hand, after, `signoff sim` of the startup bench, schematic).
+
+| Corner | Before | After |
+|---|---|---|
+| tt | 126 µs | 57 µs |
+| ss_3v0_0c | 236 µs | STARTSS µs |
+| ff_3v6_70c | 47 µs | STARTFF µs |
+
+At ss_3v0_0c the rest of that time comes from the servo, whose injection holds the input pair at 0.72 µA until its common mode settles (section 7). `t_start_ms` is 0.456 ms at tt, set by the servo's later surge, as before.
 
 ## 10 Start of the chopped runs
 
