@@ -15,9 +15,10 @@ CORNER  ?= tt
 function:
 	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
 
-# one bench at one corner: make bench BENCH=ripple CORNER=ss_3v0_0c
+# one bench at one corner: make bench BENCH=ripple CORNER=ss_3v0_0c;
+# block benches and held_points come from the crossings configuration
 bench:
-	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	$(SIGNOFF) sim $(if $(filter block_% held_points,$(BENCH)),$(CROSSINGS),$(CONFIG)) $(BENCH) --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -48,9 +49,9 @@ records: cmrr-zero-step held-points
 cmrr-zero-step:
 	$(SIGNOFF) sim $(CONFIG) cmrr --corner $(CORNER) --samples 0 --at step=0
 
-# held outputs across the step with C_HP fixed (also a bench of the configuration)
+# held outputs across the step with C_HP fixed
 held-points:
-	$(SIGNOFF) sim $(CONFIG) held_points --corner $(CORNER)
+	$(SIGNOFF) sim $(CROSSINGS) held_points --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
 # Block benches at the crossed corners, outside CI

@@ -435,7 +435,13 @@ def _negative_loop(frequency, loop):
 
 
 def phase_margin(frequency, loop):
-    """Phase margin in degrees at the first fall of |T| through 1."""
+    """Phase margin in degrees at the first fall of |T| through 1.
+
+    The margin is the phase's distance from -180 degrees, which is defined
+    modulo 360: a sharp pole-zero pair below the crossover can turn the
+    unwrapped phase by a whole turn, so the result is taken into
+    (-180, 180].
+    """
     frequency, loop = _negative_loop(frequency, loop)
     magnitude = np.abs(loop)
     falls = np.flatnonzero((magnitude[:-1] >= 1.0) & (magnitude[1:] < 1.0))
@@ -448,7 +454,9 @@ def phase_margin(frequency, loop):
     fraction = log_magnitude[0] / (log_magnitude[0] - log_magnitude[1])
     phase = np.unwrap(np.angle(loop))
     crossing = phase[index] + fraction * (phase[index + 1] - phase[index])
-    return float(_finite(180.0 + math.degrees(crossing), "phase margin"))
+    margin = 180.0 + math.degrees(crossing)
+    margin = 180.0 - (180.0 - margin) % 360.0
+    return float(_finite(margin, "phase margin"))
 
 
 

@@ -500,6 +500,9 @@ def test_tian_two_pole_margin(tmp_path):
     ([10, 2, 0.5, 3, 0.2], [-10, -60, -100, -120, -170], 100.0),
     ([10, 2, 0.5, 3, 0.2], [-10, -130, -170, -100, -60], 30.0),
     ([10, 5, 2, 0.5, 0.2], [-10, -90, -150, -250, -260], -20.0),
+    # a whole turn below the crossover: 437.5 unwrapped is 77.5
+    ([10, 5, 2, 0.5, 0.2], [0, 120, 240, 275, 280], 77.5),
+    ([10, 5, 2, 0.5, 0.2], [0, -120, -240, -275, -280], -77.5),
 ])
 def test_margin_at_first_crossing(magnitude, phases, expected):
     frequency = np.array([1.0, 10.0, 100.0, 1e3, 1e4])
