@@ -19,7 +19,7 @@ VCM       CM      0       pwl(0 {vdd/2-step/2} {step_time} {vdd/2-step/2} {step_
 VOFFSETP  VINPS   CM      {offset/2}
 VOFFSETN  VINNS   CM      {-offset/2}
 
-.save v(voutp) v(voutn) v(chpp) v(chpn)
+.save v(voutp) v(voutn) v(chpp) v(chpn) v(chpshift)
 .option trtol=20 method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
 
 .control

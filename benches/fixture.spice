@@ -20,9 +20,11 @@ RREF      VREFS   VREF    1k
 * Off-chip servo capacitor and loads
 * ----------------------------------------------------------------------------
 CHP       CHPP    CHPSHIFT {chp}
-* zero unless settled_start.ngs gives it a step, which moves the voltage at
-* the C_HP pins without moving the charge of CHP
-VSHIFT    CHPSHIFT CHPN   pwl(0 0 1 0)
+* servo_preset unless settled_start.ngs gives it a step, which moves the
+* voltage at the C_HP pins without moving the charge of CHP; a preset near
+* the settled point lets the servo start at the ends of its range
+.param servo_preset=0
+VSHIFT    CHPSHIFT CHPN   pwl(0 {servo_preset} 1 {servo_preset})
 * hold = 1 fixes the voltage across C_HP at chp_hold in an operating point
 RHOLD     CHPP    CHPHOLD {1e15*(1-hold)+1}
 VHOLD     CHPHOLD CHPN    {chp_hold}

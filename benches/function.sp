@@ -15,7 +15,7 @@ VCM       CM      0       {vdd/2}
 VTONEP    VINPS   CM      sin(0 {tone/2} {frequency} {join_time})
 VTONEN    VINNS   CM      sin(0 {-tone/2} {frequency} {join_time})
 
-.save v(voutp) v(voutn) v(chpp) v(chpn) v(vinp) v(vinn) v(xdut.xloops.foldp) v(xdut.xloops.foldn)
+.save v(voutp) v(voutn) v(chpp) v(chpn) v(chpshift) v(vinp) v(vinn) v(xdut.xloops.foldp) v(xdut.xloops.foldn)
 .option trtol=20 method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
 
 .control

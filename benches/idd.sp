@@ -14,7 +14,7 @@ VCM       CM      0       {vdd/2}
 VOFFSETP  VINPS   CM      {offset/2}
 VOFFSETN  VINNS   CM      {-offset/2}
 
-.save v(voutp) v(voutn) v(chpp) v(chpn) i(vdd)
+.save v(voutp) v(voutn) v(chpp) v(chpn) v(chpshift) i(vdd)
 .option trtol=20 method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
 
 .control

@@ -17,7 +17,7 @@ VOFFSETN  OFFN    CM      {-offset/2}
 VTONEP    VINPS   OFFP    sin(0 {tone/2} {frequency} {join_time})
 VTONEN    VINNS   OFFN    sin(0 {-tone/2} {frequency} {join_time})
 
-.save v(voutp) v(voutn) v(chpp) v(chpn) v(vinp) v(vinn)
+.save v(voutp) v(voutn) v(chpp) v(chpn) v(chpshift) v(vinp) v(vinn)
 .option trtol=20 method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
 
 .control

@@ -14,7 +14,7 @@ VCM       CM      0       {vdd/2}
 VZEROP    VINPS   CM      0
 VZERON    VINNS   CM      0
 
-.save v(voutp) v(voutn) v(chpp) v(chpn) v(xdut.xloops.foldp) v(xdut.xloops.foldn)
+.save v(voutp) v(voutn) v(chpp) v(chpn) v(chpshift) v(xdut.xloops.foldp) v(xdut.xloops.foldn)
 .option trtol=20 method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
 
 .control

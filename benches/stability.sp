@@ -9,21 +9,7 @@
 * ----------------------------------------------------------------------------
 * jolt_lead_loops with a probe between each pair of break ports: a series
 * source VLOOP from the driven side to the input side and a current source
-* ILOOP into the input side. The bench places one copy per Tian run and sets
-* the AC values by parameters, so that one operating point serves every run.
-* Each copy has its own sources, bias, C_HP and loads. A shared reference
-* line carried the current runs' large AC swings into the other copies
-* through the CMFB's gate and put a false resonance near 1 MHz in every
-* common-mode loop.
-.subckt probed_amplifier VDD
-+ v_tapp=0      i_tapp=0      v_tapn=0      i_tapn=0
-+ v_otaoutp=0   i_otaoutp=0   v_otaoutn=0   i_otaoutn=0
-+ v_outcm=0     i_outcm=0
-+ v_sensep=0    i_sensep=0    v_sensen=0    i_sensen=0
-+ v_followp=0   i_followp=0   v_follown=0   i_follown=0
-+ v_servocm=0   i_servocm=0
-
-* reference, clock and electrodes
+* ILOOP into the input side, all with no AC value until a run sets it.
 VREFSRC   VREFS   0       {vdd/2}
 RREF      VREFS   VREF    1k
 VCLK      CLKS    0       {vdd*clock_low}
@@ -43,126 +29,178 @@ CLOADN    VOUTN   0       5p
 RSRCP     VINPS   VINP    1k
 RSRCN     VINNS   VINN    1k
 
-* amplifier loops
-VLOOP_TAPP      TAPP     FEEDBACKP  dc 0 ac {v_tapp}
-ILOOP_TAPP      0        FEEDBACKP  dc 0 ac {i_tapp}
-VLOOP_TAPN      TAPN     FEEDBACKN  dc 0 ac {v_tapn}
-ILOOP_TAPN      0        FEEDBACKN  dc 0 ac {i_tapn}
-VLOOP_OTAOUTP   OTAOUTP  VOUTP      dc 0 ac {v_otaoutp}
-ILOOP_OTAOUTP   0        VOUTP      dc 0 ac {i_otaoutp}
-VLOOP_OTAOUTN   OTAOUTN  VOUTN      dc 0 ac {v_otaoutn}
-ILOOP_OTAOUTN   0        VOUTN      dc 0 ac {i_otaoutn}
-VLOOP_OUTCM     OUTCM    CMSENSE    dc 0 ac {v_outcm}
-ILOOP_OUTCM     0        CMSENSE    dc 0 ac {i_outcm}
+* probes
+VLOOP_TAPP      TAPP      FEEDBACKP  dc 0 ac 0
+ILOOP_TAPP      0         FEEDBACKP  dc 0 ac 0
+VLOOP_TAPN      TAPN      FEEDBACKN  dc 0 ac 0
+ILOOP_TAPN      0         FEEDBACKN  dc 0 ac 0
+VLOOP_OTAOUTP   OTAOUTP   VOUTP      dc 0 ac 0
+ILOOP_OTAOUTP   0         VOUTP      dc 0 ac 0
+VLOOP_OTAOUTN   OTAOUTN   VOUTN      dc 0 ac 0
+ILOOP_OTAOUTN   0         VOUTN      dc 0 ac 0
+VLOOP_OUTCM     OUTCM     CMSENSE    dc 0 ac 0
+ILOOP_OUTCM     0         CMSENSE    dc 0 ac 0
+VLOOP_SENSEP    VOUTP     SENSEP     dc 0 ac 0
+ILOOP_SENSEP    0         SENSEP     dc 0 ac 0
+VLOOP_SENSEN    VOUTN     SENSEN     dc 0 ac 0
+ILOOP_SENSEN    0         SENSEN     dc 0 ac 0
+VLOOP_FOLLOWP   FOLLOWP   RETURNP    dc 0 ac 0
+ILOOP_FOLLOWP   0         RETURNP    dc 0 ac 0
+VLOOP_FOLLOWN   FOLLOWN   RETURNN    dc 0 ac 0
+ILOOP_FOLLOWN   0         RETURNN    dc 0 ac 0
+VLOOP_SERVOCM   SERVOCM   SERVOLOAD  dc 0 ac 0
+ILOOP_SERVOCM   0         SERVOLOAD  dc 0 ac 0
 
-* servo loops
-VLOOP_SENSEP    VOUTP    SENSEP     dc 0 ac {v_sensep}
-ILOOP_SENSEP    0        SENSEP     dc 0 ac {i_sensep}
-VLOOP_SENSEN    VOUTN    SENSEN     dc 0 ac {v_sensen}
-ILOOP_SENSEN    0        SENSEN     dc 0 ac {i_sensen}
-VLOOP_FOLLOWP   FOLLOWP  RETURNP    dc 0 ac {v_followp}
-ILOOP_FOLLOWP   0        RETURNP    dc 0 ac {i_followp}
-VLOOP_FOLLOWN   FOLLOWN  RETURNN    dc 0 ac {v_follown}
-ILOOP_FOLLOWN   0        RETURNN    dc 0 ac {i_follown}
-VLOOP_SERVOCM   SERVOCM  SERVOLOAD  dc 0 ac {v_servocm}
-ILOOP_SERVOCM   0        SERVOLOAD  dc 0 ac {i_servocm}
-
+VDD       VDD     0       {vdd}
 XAMPLIFIER VINP VINN VOUTP VOUTN VREF IBIAS CLK CHPP CHPN VDD 0
 +          TAPP FEEDBACKP TAPN FEEDBACKN OTAOUTP OTAOUTN OUTCM CMSENSE
 +          SENSEP SENSEN FOLLOWP RETURNP FOLLOWN RETURNN SERVOCM SERVOLOAD jolt_lead_loops
-.ends probed_amplifier
-
-* ----------------------------------------------------------------------------
-* Supply
-* ----------------------------------------------------------------------------
-VDD       VDD     0       {vdd}
-
-* ----------------------------------------------------------------------------
-* One amplifier per Tian run
-* ----------------------------------------------------------------------------
-* current-feedback loop, differential at the taps
-XFEEDBACKV  VDD probed_amplifier v_tapp=1 v_tapn=-1
-XFEEDBACKI  VDD probed_amplifier i_tapp=1 i_tapn=-1
-* tap path alone, common mode at the taps, CMFB closed
-XTAPCMV     VDD probed_amplifier v_tapp=1 v_tapn=1
-XTAPCMI     VDD probed_amplifier i_tapp=1 i_tapn=1
-* output common mode at the OTA, every path from the outputs open
-XOUTPUTCMV  VDD probed_amplifier v_otaoutp=1 v_otaoutn=1
-XOUTPUTCMI  VDD probed_amplifier i_otaoutp=1 i_otaoutn=1
-* CMFB alone at its input, tap path closed
-XCMFBV      VDD probed_amplifier v_outcm=1
-XCMFBI      VDD probed_amplifier i_outcm=1
-* servo loops
-XSERVOV     VDD probed_amplifier v_sensep=1 v_sensen=-1
-XSERVOI     VDD probed_amplifier i_sensep=1 i_sensen=-1
-XFOLLOWPV   VDD probed_amplifier v_followp=1
-XFOLLOWPI   VDD probed_amplifier i_followp=1
-XFOLLOWNV   VDD probed_amplifier v_follown=1
-XFOLLOWNI   VDD probed_amplifier i_follown=1
-XSERVOCMV   VDD probed_amplifier v_servocm=1
-XSERVOCMI   VDD probed_amplifier i_servocm=1
 
 .option trtol=20 method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
 
 .control
-* The held operating point comes from a 1 ms transient, as in the ac bench,
-* and one operating point serves all sixteen copies in each phase.
+* Each loop takes two runs, a voltage injection and a current injection,
+* each with its own operating point: a 1 ms transient operating point in
+* 0.5 us steps, which every corner reaches. Sixteen copies of the amplifier
+* joined in one matrix, to share one operating point, took 52 minutes at
+* tt and then failed, and gmin stepping fails at ss_3v0_0c.
 set wr_singlescale
 set wr_vecnames
 foreach phase 1 2
   if $phase = 2
     alterparam clock_low = 0
   end
-  reset
-  * Dynamic gmin stepping finds the held point of all sixteen copies in
-  * about a tenth of the time that a 1 ms transient operating point takes
-  * on the joined matrix; the transient operating point stays as the
-  * fallback.
-  optran 0 1 0 0.5u 1m 0
-  ac dec 20 0.01 10meg
 
-  * pairs: half the difference, or half the sum for the common mode
-  let side_a = (v(xfeedbackv.tapp) - v(xfeedbackv.tapn))/2
-  let side_b = (v(xfeedbackv.feedbackp) - v(xfeedbackv.feedbackn))/2
+  * feedback
+  reset
+  alter @vloop_tapp[acmag] = 1
+  alter @vloop_tapn[acmag] = 1
+  alter @vloop_tapn[acphase] = 180
+  optran 0 0 0 0.5u 1m 0
+  ac dec 20 0.01 10meg
+  let side_a = (v(tapp) - v(tapn))/2
+  let side_b = (v(feedbackp) - v(feedbackn))/2
   wrdata feedback_phase{$phase}_voltage.txt side_a side_b
-  let probe = (i(v.xfeedbacki.vloop_tapp) - i(v.xfeedbacki.vloop_tapn))/2
+  reset
+  alter @iloop_tapp[acmag] = 1
+  alter @iloop_tapn[acmag] = 1
+  alter @iloop_tapn[acphase] = 180
+  optran 0 0 0 0.5u 1m 0
+  ac dec 20 0.01 10meg
+  let probe = (i(vloop_tapp) - i(vloop_tapn))/2
   wrdata feedback_phase{$phase}_current.txt probe
-  let side_a = (v(xtapcmv.tapp) + v(xtapcmv.tapn))/2
-  let side_b = (v(xtapcmv.feedbackp) + v(xtapcmv.feedbackn))/2
+
+  * tap cm
+  reset
+  alter @vloop_tapp[acmag] = 1
+  alter @vloop_tapn[acmag] = 1
+  optran 0 0 0 0.5u 1m 0
+  ac dec 20 0.01 10meg
+  let side_a = (v(tapp) + v(tapn))/2
+  let side_b = (v(feedbackp) + v(feedbackn))/2
   wrdata tap_cm_phase{$phase}_voltage.txt side_a side_b
-  let probe = (i(v.xtapcmi.vloop_tapp) + i(v.xtapcmi.vloop_tapn))/2
+  reset
+  alter @iloop_tapp[acmag] = 1
+  alter @iloop_tapn[acmag] = 1
+  optran 0 0 0 0.5u 1m 0
+  ac dec 20 0.01 10meg
+  let probe = (i(vloop_tapp) + i(vloop_tapn))/2
   wrdata tap_cm_phase{$phase}_current.txt probe
-  let side_a = (v(xoutputcmv.otaoutp) + v(xoutputcmv.otaoutn))/2
-  let side_b = (v(xoutputcmv.voutp) + v(xoutputcmv.voutn))/2
+
+  * output cm
+  reset
+  alter @vloop_otaoutp[acmag] = 1
+  alter @vloop_otaoutn[acmag] = 1
+  optran 0 0 0 0.5u 1m 0
+  ac dec 20 0.01 10meg
+  let side_a = (v(otaoutp) + v(otaoutn))/2
+  let side_b = (v(voutp) + v(voutn))/2
   wrdata output_cm_phase{$phase}_voltage.txt side_a side_b
-  let probe = (i(v.xoutputcmi.vloop_otaoutp) + i(v.xoutputcmi.vloop_otaoutn))/2
+  reset
+  alter @iloop_otaoutp[acmag] = 1
+  alter @iloop_otaoutn[acmag] = 1
+  optran 0 0 0 0.5u 1m 0
+  ac dec 20 0.01 10meg
+  let probe = (i(vloop_otaoutp) + i(vloop_otaoutn))/2
   wrdata output_cm_phase{$phase}_current.txt probe
-  let side_a = (v(xservov.voutp) - v(xservov.voutn))/2
-  let side_b = (v(xservov.sensep) - v(xservov.sensen))/2
+
+  * cmfb
+  reset
+  alter @vloop_outcm[acmag] = 1
+  optran 0 0 0 0.5u 1m 0
+  ac dec 20 0.01 10meg
+  let side_a = v(outcm)
+  let side_b = v(cmsense)
+  wrdata cmfb_phase{$phase}_voltage.txt side_a side_b
+  reset
+  alter @iloop_outcm[acmag] = 1
+  optran 0 0 0 0.5u 1m 0
+  ac dec 20 0.01 10meg
+  let probe = i(vloop_outcm)
+  wrdata cmfb_phase{$phase}_current.txt probe
+
+  * servo
+  reset
+  alter @vloop_sensep[acmag] = 1
+  alter @vloop_sensen[acmag] = 1
+  alter @vloop_sensen[acphase] = 180
+  optran 0 0 0 0.5u 1m 0
+  ac dec 20 0.01 10meg
+  let side_a = (v(voutp) - v(voutn))/2
+  let side_b = (v(sensep) - v(sensen))/2
   wrdata servo_phase{$phase}_voltage.txt side_a side_b
-  let probe = (i(v.xservoi.vloop_sensep) - i(v.xservoi.vloop_sensen))/2
+  reset
+  alter @iloop_sensep[acmag] = 1
+  alter @iloop_sensen[acmag] = 1
+  alter @iloop_sensen[acphase] = 180
+  optran 0 0 0 0.5u 1m 0
+  ac dec 20 0.01 10meg
+  let probe = (i(vloop_sensep) - i(vloop_sensen))/2
   wrdata servo_phase{$phase}_current.txt probe
 
-  * single lines
-  let side_a = v(xcmfbv.outcm)
-  let side_b = v(xcmfbv.cmsense)
-  wrdata cmfb_phase{$phase}_voltage.txt side_a side_b
-  let probe = i(v.xcmfbi.vloop_outcm)
-  wrdata cmfb_phase{$phase}_current.txt probe
-  let side_a = v(xfollowpv.followp)
-  let side_b = v(xfollowpv.returnp)
+  * follower p
+  reset
+  alter @vloop_followp[acmag] = 1
+  optran 0 0 0 0.5u 1m 0
+  ac dec 20 0.01 10meg
+  let side_a = v(followp)
+  let side_b = v(returnp)
   wrdata follower_p_phase{$phase}_voltage.txt side_a side_b
-  let probe = i(v.xfollowpi.vloop_followp)
+  reset
+  alter @iloop_followp[acmag] = 1
+  optran 0 0 0 0.5u 1m 0
+  ac dec 20 0.01 10meg
+  let probe = i(vloop_followp)
   wrdata follower_p_phase{$phase}_current.txt probe
-  let side_a = v(xfollownv.follown)
-  let side_b = v(xfollownv.returnn)
+
+  * follower n
+  reset
+  alter @vloop_follown[acmag] = 1
+  optran 0 0 0 0.5u 1m 0
+  ac dec 20 0.01 10meg
+  let side_a = v(follown)
+  let side_b = v(returnn)
   wrdata follower_n_phase{$phase}_voltage.txt side_a side_b
-  let probe = i(v.xfollowni.vloop_follown)
+  reset
+  alter @iloop_follown[acmag] = 1
+  optran 0 0 0 0.5u 1m 0
+  ac dec 20 0.01 10meg
+  let probe = i(vloop_follown)
   wrdata follower_n_phase{$phase}_current.txt probe
-  let side_a = v(xservocmv.servocm)
-  let side_b = v(xservocmv.servoload)
+
+  * servo cm
+  reset
+  alter @vloop_servocm[acmag] = 1
+  optran 0 0 0 0.5u 1m 0
+  ac dec 20 0.01 10meg
+  let side_a = v(servocm)
+  let side_b = v(servoload)
   wrdata servo_cm_phase{$phase}_voltage.txt side_a side_b
-  let probe = i(v.xservocmi.vloop_servocm)
+  reset
+  alter @iloop_servocm[acmag] = 1
+  optran 0 0 0 0.5u 1m 0
+  ac dec 20 0.01 10meg
+  let probe = i(vloop_servocm)
   wrdata servo_cm_phase{$phase}_current.txt probe
 end
 .endc

@@ -12,10 +12,12 @@ VINP,VINN -> chopper (input) -> cfia_core: M1 pair + Rs ---+--> folded nodes -> 
                                  (feedback)  <- R2/R1 taps  |   output_ota: folding sinks, cascodes, Miller stage -> VOUTP,VOUTN
                                         ^                   |                                               |
                                         +--------- R2/R1 divider in cfia_core <-----------------------------+
-   injection resistors <- chopper (force) <- servo: class-AB buffers <- gm-C integrator on C_HP <- VOUTP,VOUTN
-                      -> chopper (sense) -> buffer feedback inputs
+   M1 sources SA1,SB1 <- chopper (servo) <- servo: class-AB transconductor, cascoded current outputs
+                                                   <- gm-C integrator on C_HP <- VOUTP,VOUTN
 CLK -> phase_generator -> PH1/PH2 (non-overlapping), PO1/PO2 (overlapping)      IBIAS -> bias -> every block
 ```
+
+The servo's gm-C integrator holds the output's low-frequency part on C_HP. Its transconductor, two class-AB followers across a 267 kΩ resistor, turns the voltage on C_HP into a current at 7.62 µS, and its cascoded source and sink outputs inject that current, chopped, into the input pair's sources. It cancels up to ±300 mV of electrode offset.
 
 ## 2 Pins
 

@@ -192,5 +192,24 @@ The followers carry the resistor's current, half the injected current, on top of
 
 ## 16 Settling at the ends of the servo's range
 
-The offset_range bench settles the servo on 1 nF with the clock held. At ss_3v0_0c its output still moved 1.04 mV between the last two quarter-millisecond windows of an 8 ms run, at 2.3 and 1.3 mV, because the integrator slews at about 0.2 V/ms and the pins travel about 0.5 V each. The run now lasts 10 ms.
+The offset_range bench settles the servo on 1 nF with the clock held. At ss_3v0_0c its output still moved 1.04 mV between the last two quarter-millisecond windows of an 8 ms run, at 2.3 and 1.3 mV, because the integrator slews at about 0.2 V/ms and the pins travel about 0.5 V each from zero. The run was lengthened to 10 ms, and each of its four runs then cost about 100 s of CPU at tt. C_HP now starts charged, through the fixture's series source, to 3.3 times the offset, which lies within about 0.2 V of the settled point at every corner (992.5 mV at +300 mV at tt), and each run lasts 4 ms with the same check of 1 mV between the last two windows. At tt the output moved 13 µV between them and came out 0.753 mV against 0.702 mV after 10 ms from zero, and the bench's CPU time fell from 404 to 276 s (`signoff sim` of the offset_range bench at tt, schematic).
 
+## 17 The stability bench's operating point
+
+The stability bench joined sixteen copies of the amplifier, one for each injection of each loop, in one matrix, so that one transient operating point, 1 ms in 0.5 µs steps, served every run. One copy alone takes 12.5 s that way at tt and eight take 134 s, but the joined sixteen ran for 52 minutes at tt and then stopped with "timestep too small". The CI run of 579ccf9 took 4414 s and failed; the part of its output on record does not name the failing item, and a run of over 30 minutes is a time-out. Dynamic gmin stepping found the point of all sixteen at tt in 168 s, but it fails at ss_3v0_0c, and the transient operating point that follows it then fails too.
+
+The bench now has one amplifier with all its probes, and runs the sixteen injections of each phase one after another, each from its own 1 ms transient operating point, the start that every held bench of the whole circuit uses at every corner. The margins at tt are those of the joined copies to the fourth decimal, and the bench takes 455 s of CPU at tt (`signoff sim` of the stability bench, schematic).
+
+The follower loops were then printed at 455.4°. Their return ratio passes through a sharp pole and zero between 30 and 100 Hz, where the follower's loop runs on through the servo, and the unwrapped phase turned by a whole turn between two points of the 20-per-decade sweep. The phase margin is the distance of the phase from −180° at the crossover, which is defined modulo 360°, so the measurement now takes it into (−180°, 180°], and the followers read 95.4° at tt.
+
+## 18 Servo noise in the signal band
+
+The servo's transconductor copies the voltage on C_HP into a current through the input pair's degeneration, and its own 1/f noise is chopped with that current, so the output chopper brings it back into the signal band, where the held `.noise` at 20 kHz does not see it. The block_servo bench runs the held `.noise` of the whole circuit at 10 Hz, at 20 kHz and over 0.5 to 150 Hz and adds the servo's devices alone. The first cut gave 88 nV/√Hz at 10 Hz and 41 nV/√Hz at 20 kHz, input-referred, at tt. The following table gives the attempts to lower it (block_servo at tt, schematic).
+
+| Attempt | 10 Hz (nV/√Hz) | 20 kHz (nV/√Hz) | Result |
+|---|---|---|---|
+| first cut | 88 | 41 | |
+| output copies and the followers' nmos output devices four times the area | 80.2 | 27.7 | kept; 0.78 µV rms from 0.5 to 150 Hz |
+| followers' input pairs twice the area | | | rejected: the larger gate capacitance made the followers ring after a step |
+
+At 10 Hz the four input devices of the two followers, 120 µm by 80 µm each, give 27.7 nV/√Hz each, the 267 kΩ R_gm 20.1 and the two output pmos 20.0 each. The current per volt on C_HP, and with it the referral of the followers' noise, is fixed by the range: ±300 mV of electrode offset must fit in about ±1 V on C_HP (992.5 mV at +300 mV at tt). For 20 nV/√Hz the input devices alone would need more than ten times their area, over 0.1 mm² each. A chopper around the transconductor would remove its 1/f noise, at the cost of a change of architecture, so the figure stands on the pending list against the 20 nV/√Hz budget of the plan's review.
