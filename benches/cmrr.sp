@@ -5,7 +5,7 @@
 .include benches/fixture.spice
 .include benches/join.spice
 .param hold=0 chp_hold=0 chp=1n chp_join=999n join_time=7.85m supply_start=1
-.param clock_low=0 clock_high=1 clock_start=6.55m
+.param clock_low=0 clock_high=1 clock_start=6.45m
 .param offset=50m step=100m step_time={join_time+2.5m}
 
 * ----------------------------------------------------------------------------

@@ -18,10 +18,12 @@ VOFFSETN  VINNS   CM      {-offset/2}
 
 .control
 * The servo settles on 1 nF with the clock held in each phase, at +300 mV
-* and at -300 mV of electrode offset. C_HP starts charged to 3.3 times the
-* offset, near the settled point at every corner, so the integrator, which
-* slews at about 0.2 V/ms, has only the rest to cover, and each run lasts
-* 4 ms. The settling check below holds whatever start it is given.
+* and at -300 mV of electrode offset. C_HP starts charged to 3.5 times the
+* offset, within about 0.15 V of the settled point at every corner (989 to
+* 1135 mV at +300 mV), so the integrator has only the rest to cover, and
+* each run lasts 6 ms. Near the end of its range the transconductor's gain
+* falls and the last millivolts settle in a few milliseconds. The settling
+* check below holds whatever start it is given.
 foreach offset_value 0.3 -0.3
   alterparam offset = $offset_value
   foreach phase 1 2
@@ -32,13 +34,13 @@ foreach offset_value 0.3 -0.3
       alterparam clock_high = 0
     end
     reset
-    let preset = $offset_value*3.3
+    let preset = $offset_value*3.5
     alter @vshift[pwl] = [ 0 $&preset 1 $&preset ]
     optran 0 0 0 0.02u 0.05m 0
-    tran 2u 4m
+    tran 2u 6m
     let run_stop = 0
     let run_stop = time[length(time) - 1]
-    if run_stop < 4m - 1n
+    if run_stop < 6m - 1n
       echo "error: $offset_value V, phase $phase run stopped at $&run_stop s"
       quit 1
     end
@@ -51,10 +53,10 @@ foreach offset_value 0.3 -0.3
     let output_late = 1e30
     let servo_late = 1e30
     let supply_late = 1e30
-    meas tran output_early avg output from=3.5m to=3.75m
-    meas tran output_late avg output from=3.75m to=4m
-    meas tran servo_late avg servo from=3.75m to=4m
-    meas tran supply_late avg supply from=3.75m to=4m
+    meas tran output_early avg output from=5.5m to=5.75m
+    meas tran output_late avg output from=5.75m to=6m
+    meas tran servo_late avg servo from=5.75m to=6m
+    meas tran supply_late avg supply from=5.75m to=6m
     let measured = abs(output_early) + abs(output_late) + abs(servo_late) + abs(supply_late)
     if measured > 1e29
       echo "error: a phase $phase measure failed"

@@ -113,7 +113,7 @@ Before the join, the settled voltage was carried into a new run on 1 µF, with a
 
 Every chopped run now starts in `benches/settled_start.ngs`, which went through two versions. In the first (commits 0964818 to 2a8da9a), the servo settled on the 1 nF part of C_HP (time constant 0.32 ms), in a 0.2 ms transient operating point from zero and a transient to 3 ms with the clock held in phase 2, and then for 2.25 ms with the clock running. The chopped settling was long because the point held in one phase is not the chopped point once mismatch acts: the servo then also cancels the core's offset, and in CI of 69d8518 the phase 2 point lay up to 20.7 mV of C_HP (about 3 mV at the input) from the chopped point (sample 3 of the cmrr bench). The two held points, however, lie on either side of the chopped point. In that sample the servo holds 327.315 mV in phase 1 and 368.758 mV in phase 2, whose mean, 348.036 mV, is 13 µV from the chopped point of 348.049 mV (schematic; the held points from the cmrr deck of 2a8da9a with `trtol=20`, the 2 µs step limit and its guard source, and the clock held in one phase to 8 ms, run by hand).
 
-The second version therefore settles in both phases before the clock starts. The run holds phase 2 to 4.5 ms and phase 1 to 6.5 ms, stops, and steps a source in series with CHP (`VSHIFT` in the fixture) so that the pins move from the phase 1 point to the mean of the two in 1 µs, without a change of the capacitor's charge. The clock then runs from 6.55 ms, starting in phase 1, and the servo has only the few tens of microvolts between the held mean and the chopped point, and the kick of the clock's start described below, left to settle. At 7.8 ms, 1.25 ms later, the run stops again, and the script ends it with an error if it stopped early, if a measure failed, or if C_HP or the output still moved between the last two groups of five chopper periods. Otherwise it sets the source in series with the other 999 nF (`benches/join.spice`, shorted until then) to the mean of the last group, carried on its slope to the join, and resumes. At 7.85 ms that part joins the pins through 1 S, so the run goes on with 1 µF from the settled point, with no second start from zero. Any tone or common-mode step begins at the join or later, and every window opens 0.5 ms after it.
+The second version therefore settles in both phases before the clock starts. The run holds phase 2 to 4.5 ms and phase 1 to 6.5 ms (6.4 ms since entry 19), stops, and steps a source in series with CHP (`VSHIFT` in the fixture) so that the pins move from the phase 1 point to the mean of the two in 1 µs, without a change of the capacitor's charge. The clock then runs from 6.55 ms (6.45 ms since entry 19), starting in phase 1, and the servo has only the few tens of microvolts between the held mean and the chopped point, and the kick of the clock's start described below, left to settle. At 7.8 ms, 1.25 ms later (1.35 ms since entry 19), the run stops again, and the script ends it with an error if it stopped early, if a measure failed, or if C_HP or the output still moved between the last two groups of five chopper periods. Otherwise it sets the source in series with the other 999 nF (`benches/join.spice`, shorted until then) to the mean of the last group, carried on its slope to the join, and resumes. At 7.85 ms that part joins the pins through 1 S, so the run goes on with 1 µF from the settled point, with no second start from zero. Any tone or common-mode step begins at the join or later, and every window opens 0.5 ms after it.
 
 The held settling is slew-limited: from the transient operating point the servo's C_HP rises at about 0.2 V/ms, overshoots by 3 mV and comes within 10 µV of its held point 4.0 ms (tt, ff_3v6_70c) to 4.25 ms (ss_3v0_0c) after the start (cmrr deck without mismatch, clock held in phase 2 to 6 ms, run by hand). A first try of the second version held phase 2 only to 3 ms. At ss_3v0_0c its phase 2 point was then still 0.64 mV high, the output moved 0.91 mV between the last two groups of the chopped settling, and `drift_uv` was +0.085 µV, close to its 0.1 µV bar (`signoff sim` of the cmrr bench on the working tree), so phase 2 now ends at 4.5 ms.
 
@@ -192,7 +192,7 @@ The followers carry the resistor's current, half the injected current, on top of
 
 ## 16 Settling at the ends of the servo's range
 
-The offset_range bench settles the servo on 1 nF with the clock held. At ss_3v0_0c its output still moved 1.04 mV between the last two quarter-millisecond windows of an 8 ms run, at 2.3 and 1.3 mV, because the integrator slews at about 0.2 V/ms and the pins travel about 0.5 V each from zero. The run was lengthened to 10 ms, and each of its four runs then cost about 100 s of CPU at tt. C_HP now starts charged, through the fixture's series source, to 3.3 times the offset, which lies within about 0.2 V of the settled point at every corner (992.5 mV at +300 mV at tt), and each run lasts 4 ms with the same check of 1 mV between the last two windows. At tt the output moved 13 µV between them and came out 0.753 mV against 0.702 mV after 10 ms from zero, and the bench's CPU time fell from 404 to 276 s (`signoff sim` of the offset_range bench at tt, schematic).
+The offset_range bench settles the servo on 1 nF with the clock held. At ss_3v0_0c its output still moved 1.04 mV between the last two quarter-millisecond windows of an 8 ms run, at 2.3 and 1.3 mV, because the integrator slews at about 0.2 V/ms and the pins travel about 0.5 V each from zero. The run was lengthened to 10 ms, and each of its four runs then cost about 100 s of CPU at tt. C_HP now starts charged, through the fixture's series source, near its settled point, and each run is shorter. A first try charged it to 3.3 times the offset and ran 4 ms; it gave 0.753 mV at tt against 0.702 mV after 10 ms from zero, but at the crossing ff_3v0_70c the output still moved 6.3 mV between the last two windows. There the servo needs 1135 mV at +300 mV, the transconductor's gain falls near the end of its range, and the output settles to 35.05 mV only about 6 ms after a start at 990 mV (the deck run by hand to 12 ms, schematic). The preset is now 3.5 times the offset, within about 0.15 V of the settled point at every corner and crossing run (989 to 1135 mV), and each run lasts 6 ms.
 
 ## 17 The stability bench's operating point
 
@@ -213,3 +213,13 @@ The servo's transconductor copies the voltage on C_HP into a current through the
 | followers' input pairs twice the area | | | rejected: the larger gate capacitance made the followers ring after a step |
 
 At 10 Hz the four input devices of the two followers, 120 µm by 80 µm each, give 27.7 nV/√Hz each, the 267 kΩ R_gm 20.1 and the two output pmos 20.0 each. The current per volt on C_HP, and with it the referral of the followers' noise, is fixed by the range: ±300 mV of electrode offset must fit in about ±1 V on C_HP (992.5 mV at +300 mV at tt). For 20 nV/√Hz the input devices alone would need more than ten times their area, over 0.1 mm² each. A chopper around the transconductor would remove its 1/f noise, at the cost of a change of architecture, so the figure stands on the pending list against the 20 nV/√Hz budget of the plan's review.
+
+## 19 Chopped settling of the samples with the largest offset
+
+The records of the ripple bench at ss_3v0_0c and ff_3v6_70c, 16 samples each, stopped in sample 11 at both corners, whose output moved 1.20 and 1.07 mV between the last two groups of the chopped settling, against the 1 mV bar. That sample's held points lie 15 mV of C_HP apart (−7.01 and +7.96 mV at ss_3v0_0c), and once the clock starts, the output's mean over the first periods swings to −26 mV and settles with a time constant of about 0.25 ms, while C_HP moves only 14 µV between the groups. The clock now starts 0.1 ms earlier, at 6.45 ms after phase 1 held to 6.4 ms, so the chopped settling runs 1.35 ms; the same sample at ss_3v0_0c then moved 0.80 mV (the ripple deck of that sample run by hand to the end of its settling, schematic). Every chopped run is 0.1 ms longer.
+
+## 20 CI's CPU time
+
+The following table gives the CPU time of each bench of CI, the sum over its runs, from the run folders of the CI run named in the README, on this machine; the last column gives the run of 1b64cb0, from the review of the settled starts, on the review's machine. One cmrr run of 1b64cb0 took 539 s at tt on this machine and about 290 s on the review's, so the review's machine was about 1.86 times faster, and the middle column gives the same run scaled by that factor.
+
+@CPU_TABLE@
