@@ -60,10 +60,13 @@ XAMPLIFIER VINP VINN VOUTP VOUTN VREF IBIAS CLK CHPP CHPN VDD 0
 
 .control
 * Each loop takes two runs, a voltage injection and a current injection,
-* each with its own operating point: a 1 ms transient operating point in
-* 0.5 us steps, which every corner reaches. Sixteen copies of the amplifier
-* joined in one matrix, to share one operating point, took 52 minutes at
-* tt and then failed, and gmin stepping fails at ss_3v0_0c.
+* each with its own operating point. Source stepping finds it at ff_3v6_70c,
+* where a 1 ms transient operating point in 0.5 us steps fails in held
+* phase 2; where source stepping fails, at tt and ss_3v0_0c, that transient
+* operating point follows and succeeds. Gmin stepping fails at ss_3v0_0c
+* and leaves a state from which the transient operating point fails too.
+* Sixteen copies of the amplifier joined in one matrix, to share one
+* operating point, took 52 minutes at tt and then failed.
 set wr_singlescale
 set wr_vecnames
 foreach phase 1 2
@@ -76,7 +79,7 @@ foreach phase 1 2
   alter @vloop_tapp[acmag] = 1
   alter @vloop_tapn[acmag] = 1
   alter @vloop_tapn[acphase] = 180
-  optran 0 0 0 0.5u 1m 0
+  optran 0 0 1 0.5u 1m 0
   ac dec 20 0.01 10meg
   let side_a = (v(tapp) - v(tapn))/2
   let side_b = (v(feedbackp) - v(feedbackn))/2
@@ -85,7 +88,7 @@ foreach phase 1 2
   alter @iloop_tapp[acmag] = 1
   alter @iloop_tapn[acmag] = 1
   alter @iloop_tapn[acphase] = 180
-  optran 0 0 0 0.5u 1m 0
+  optran 0 0 1 0.5u 1m 0
   ac dec 20 0.01 10meg
   let probe = (i(vloop_tapp) - i(vloop_tapn))/2
   wrdata feedback_phase{$phase}_current.txt probe
@@ -94,7 +97,7 @@ foreach phase 1 2
   reset
   alter @vloop_tapp[acmag] = 1
   alter @vloop_tapn[acmag] = 1
-  optran 0 0 0 0.5u 1m 0
+  optran 0 0 1 0.5u 1m 0
   ac dec 20 0.01 10meg
   let side_a = (v(tapp) + v(tapn))/2
   let side_b = (v(feedbackp) + v(feedbackn))/2
@@ -102,7 +105,7 @@ foreach phase 1 2
   reset
   alter @iloop_tapp[acmag] = 1
   alter @iloop_tapn[acmag] = 1
-  optran 0 0 0 0.5u 1m 0
+  optran 0 0 1 0.5u 1m 0
   ac dec 20 0.01 10meg
   let probe = (i(vloop_tapp) + i(vloop_tapn))/2
   wrdata tap_cm_phase{$phase}_current.txt probe
@@ -111,7 +114,7 @@ foreach phase 1 2
   reset
   alter @vloop_otaoutp[acmag] = 1
   alter @vloop_otaoutn[acmag] = 1
-  optran 0 0 0 0.5u 1m 0
+  optran 0 0 1 0.5u 1m 0
   ac dec 20 0.01 10meg
   let side_a = (v(otaoutp) + v(otaoutn))/2
   let side_b = (v(voutp) + v(voutn))/2
@@ -119,7 +122,7 @@ foreach phase 1 2
   reset
   alter @iloop_otaoutp[acmag] = 1
   alter @iloop_otaoutn[acmag] = 1
-  optran 0 0 0 0.5u 1m 0
+  optran 0 0 1 0.5u 1m 0
   ac dec 20 0.01 10meg
   let probe = (i(vloop_otaoutp) + i(vloop_otaoutn))/2
   wrdata output_cm_phase{$phase}_current.txt probe
@@ -127,14 +130,14 @@ foreach phase 1 2
   * cmfb
   reset
   alter @vloop_outcm[acmag] = 1
-  optran 0 0 0 0.5u 1m 0
+  optran 0 0 1 0.5u 1m 0
   ac dec 20 0.01 10meg
   let side_a = v(outcm)
   let side_b = v(cmsense)
   wrdata cmfb_phase{$phase}_voltage.txt side_a side_b
   reset
   alter @iloop_outcm[acmag] = 1
-  optran 0 0 0 0.5u 1m 0
+  optran 0 0 1 0.5u 1m 0
   ac dec 20 0.01 10meg
   let probe = i(vloop_outcm)
   wrdata cmfb_phase{$phase}_current.txt probe
@@ -144,7 +147,7 @@ foreach phase 1 2
   alter @vloop_sensep[acmag] = 1
   alter @vloop_sensen[acmag] = 1
   alter @vloop_sensen[acphase] = 180
-  optran 0 0 0 0.5u 1m 0
+  optran 0 0 1 0.5u 1m 0
   ac dec 20 0.01 10meg
   let side_a = (v(voutp) - v(voutn))/2
   let side_b = (v(sensep) - v(sensen))/2
@@ -153,7 +156,7 @@ foreach phase 1 2
   alter @iloop_sensep[acmag] = 1
   alter @iloop_sensen[acmag] = 1
   alter @iloop_sensen[acphase] = 180
-  optran 0 0 0 0.5u 1m 0
+  optran 0 0 1 0.5u 1m 0
   ac dec 20 0.01 10meg
   let probe = (i(vloop_sensep) - i(vloop_sensen))/2
   wrdata servo_phase{$phase}_current.txt probe
@@ -161,14 +164,14 @@ foreach phase 1 2
   * follower p
   reset
   alter @vloop_followp[acmag] = 1
-  optran 0 0 0 0.5u 1m 0
+  optran 0 0 1 0.5u 1m 0
   ac dec 20 0.01 10meg
   let side_a = v(followp)
   let side_b = v(returnp)
   wrdata follower_p_phase{$phase}_voltage.txt side_a side_b
   reset
   alter @iloop_followp[acmag] = 1
-  optran 0 0 0 0.5u 1m 0
+  optran 0 0 1 0.5u 1m 0
   ac dec 20 0.01 10meg
   let probe = i(vloop_followp)
   wrdata follower_p_phase{$phase}_current.txt probe
@@ -176,14 +179,14 @@ foreach phase 1 2
   * follower n
   reset
   alter @vloop_follown[acmag] = 1
-  optran 0 0 0 0.5u 1m 0
+  optran 0 0 1 0.5u 1m 0
   ac dec 20 0.01 10meg
   let side_a = v(follown)
   let side_b = v(returnn)
   wrdata follower_n_phase{$phase}_voltage.txt side_a side_b
   reset
   alter @iloop_follown[acmag] = 1
-  optran 0 0 0 0.5u 1m 0
+  optran 0 0 1 0.5u 1m 0
   ac dec 20 0.01 10meg
   let probe = i(vloop_follown)
   wrdata follower_n_phase{$phase}_current.txt probe
@@ -191,14 +194,14 @@ foreach phase 1 2
   * servo cm
   reset
   alter @vloop_servocm[acmag] = 1
-  optran 0 0 0 0.5u 1m 0
+  optran 0 0 1 0.5u 1m 0
   ac dec 20 0.01 10meg
   let side_a = v(servocm)
   let side_b = v(servoload)
   wrdata servo_cm_phase{$phase}_voltage.txt side_a side_b
   reset
   alter @iloop_servocm[acmag] = 1
-  optran 0 0 0 0.5u 1m 0
+  optran 0 0 1 0.5u 1m 0
   ac dec 20 0.01 10meg
   let probe = i(vloop_servocm)
   wrdata servo_cm_phase{$phase}_current.txt probe

@@ -35,32 +35,38 @@ The top cell `jolt_lead` (`circuits/jolt_lead.spice`) has the following pins.
 
 ## 3 Results
 
-All figures below come from the schematic view (no layout is drawn yet), simulated with junction areas and estimated wire loads, in one run of `.ci/run` on a fresh clone of commit 731cf98 beside `../shared`, with an empty HOME, on 8 cores. The whole of CI took 1674 s (27.9 minutes), of which `signoff run signoff/jolt_lead.toml` took 1608 s for its rows and 27 s for its planted fault, within the 30-minute budget. CI of commit 3c47f5e, the same benches with these documents, gave the same figures in 1476 s, which shows how much the duration varies between runs. The following table gives each row of the specification with its figure at the three corners; the limits are the specification's.
+All figures below come from the schematic view (no layout is drawn yet), simulated with junction areas and estimated wire loads, in one run of `.ci/run` on a fresh clone of commit 636f680 beside `../shared`, with an empty HOME, on this machine's 8 cores. A later commit changes the stability bench's operating point (below), the documents and the pending list. The whole of CI took 4165 s, and its benches used 27,306 s of run time (`doc/design_notes.md` section 20). The following table gives each row of the specification, and the project's own rows, with its figure at the three corners; the limits are the specification's, or the project's where the row says so.
 
 | Row | Limit | tt | ss_3v0_0c | ff_3v6_70c | State |
 |---|---|---|---|---|---|
-| Gain at 100 Hz, held phases (dB) | 39.7 to 40.3 | 39.96 | 39.96 | 39.95 | met |
-| Input noise at 20 kHz, 0 / 70 °C (nV/√Hz), an estimate from .noise | at most 90 | 68.1 / 78.5 | 70.0 / 80.9 | 66.5 / 76.3 | met; stretch (70) missed at 70 °C |
-| Ripple at 20 kHz, 16 mismatch samples (mVpp) | at most 100 | 0.16 to 47.6 | mismatch runs at tt only | | met |
-| CMRR, 16 mismatch samples (dB) | at least 100 | 112.72 to 119.09 | mismatch runs at tt only | | met; stretch (110) met |
-| CMRR without mismatch (dB) | at least 100 | 115.20 | 109.49 | 115.36 | met |
-| `drift_uv`, 16 samples / without mismatch (µV) | ±0.1 (project rows) | −0.0027 to +0.0020 / −0.0006 | +0.0006 without mismatch | +0.0006 without mismatch | met |
-| Gain shift at +50 / −50 mV offset (dB) | ±0.5 | +0.0020 / +0.0020 | +0.0027 / +0.0027 | +0.0011 / +0.0011 | met |
-| Supply current at 3.3 V, 27 °C, +50 mV offset (µA) | at most 26 | 25.21 | 24.97 | 25.48 | met |
-| Whole-circuit gain, 2 mVpp 100 Hz tone (dB) | 39.5 to 40.5 | 39.96 | 39.96 | 39.95 | met |
-| Smallest phase margin of the printed loops (deg) | at least 45 | 61.2 | 60.5 | 62.8 | met; the output CMFB and tap common-mode loops are not printed |
-| Servo start-up from a 10 µs supply ramp (ms) | at most 2 | 0.46 | 0.46 | 0.45 | met |
+| Gain at 100 Hz, held phases (dB) | 39.7 to 40.3 | 39.95 | 39.95 | 39.92 | met |
+| Input noise at 20 kHz, 0 / 70 °C (nV/√Hz), an estimate from .noise | at most 90 | 70.6 / 80.8 | 74.0 / 84.7 | 67.1 / 77.1 | met; stretch (70) missed at 70 °C and at ss_3v0_0c, 0 °C |
+| Ripple at 20 kHz, `ripple_mvpp`, 16 mismatch samples (mVpp) | at most 100 | 1.20 to 33.62 | mismatch runs at tt only | | met |
+| Ripple waveform, `ripple_pp_mv`, 16 mismatch samples (mV), project row `ripple_pp` | at most 100 | 1.76 to 46.55 | mismatch runs at tt only | | met |
+| CMRR, 16 mismatch samples (dB) | at least 100 | 110.56 to 123.00 | mismatch runs at tt only | | met; stretch (110) met |
+| CMRR without mismatch (dB) | at least 100 | 113.47 | 104.16 | 110.84 | met |
+| `drift_uv`, 16 samples / without mismatch (µV), project rows | ±0.1 | −0.0235 to −0.0100 / −0.0185 | −0.0038 without mismatch | −0.0110 without mismatch | met |
+| Gain shift at +50 / −50 mV offset (dB) | ±0.5 | −0.030 / −0.030 | −0.024 / −0.024 | −0.050 / −0.050 | met |
+| Supply current at 3.3 V, 27 °C, +50 mV offset (µA) | at most 26 | 24.54 | 24.25 | 24.88 | met |
+| Whole-circuit gain, 2 mVpp 100 Hz tone (dB) | 39.5 to 40.5 | 39.94 | 39.95 | 39.92 | met |
+| Smallest phase margin of all loops (deg) | at least 45 | 64.9 | 67.6 | no value in CI; 61.5 after the fix below | failed in CI at ff_3v6_70c |
+| Servo start-up from a 10 µs supply ramp (ms) | at most 2 | 0.51 | 0.51 | 0.50 | met |
+| Output at ±300 mV of electrode offset, held (mV), project row `offset_range` | ±50 | ±0.70 | ±0.76 | ±1.74 | met |
 | Model against transistors at 100 Hz (dB) | ±0.2 | | | | model not built |
 
-CI ran 47 transient benches of the whole circuit (ripple 16, cmrr 19, function 3, offset_tone 3, idd 3, startup 3), and every one ran to its end and gave its figures. The verdict was SIGNOFF OPEN for both configurations, exit 0. The CMRR figures are 2 to 8 dB above those of earlier runs because the cmrr bench's second window now opens after the step's tail (`doc/design_notes.md` section 11), not because the circuit changed. The folded-node excursion at the chopper edges is 57.3 to 99.9 mV over the corners (72.6 and 72.8 mV at tt), above the 50 mV target of the plan's review. Every open item is listed in `signoff/pending`, which CI prints; the verdict of this circuit is not a sign-off.
+The verdict was SIGNOFF FAIL for `jolt_lead`, exit 1, and SIGNOFF OPEN for `cfia_core`. Every row but one was met or stood on the pending list. The stability bench gave no value at ff_3v6_70c: every run of held phase 2 there stopped in its 1 ms transient operating point with "timestep too small" (`doc/design_notes.md` section 17). The bench now tries source stepping first, and the transient operating point follows where that fails. After that change, made on a later commit, the stability bench alone gives 61.5° at ff_3v6_70c, 64.9° at tt and 67.6° at ss_3v0_0c (`signoff sim signoff/jolt_lead.toml stability --corner CORNER`, schematic); the whole of CI was not run again on it.
+
+CI ran 50 transient benches of the whole circuit (ripple 16, cmrr 19, function 3, offset_tone 3, idd 3, startup 3, offset_range 3), and every one ran to its end and gave its figures. The folded-node excursion at the chopper edges is 45.0 to 90.4 mV over the corners (66.2 mV at tt), above the 50 mV target of the plan's review except at ss_3v0_0c. The held .ac gives a high-pass corner of 0.553 Hz at tt, 0.502 Hz at ss_3v0_0c and 0.609 Hz at ff_3v6_70c, and a closed-loop pole of 1089, 993 and 1157 Hz. The servo's in-band noise, 80.2 nV/√Hz at 10 Hz at tt input-referred, is about four times the plan's budget of 20 nV/√Hz (`doc/design_review.rst` section 3). Every open item is listed in `signoff/pending`, which CI prints; the verdict of this circuit is not a sign-off.
+
+CI took 4165 s (69.4 minutes) on this machine, above the 30-minute budget. This machine ran one cmrr run of commit 1b64cb0 in 539 s, against about 290 s in the review's CI of that commit, which took 1665 s in all; scaled by that factor, this CI would take about 37 minutes there, and its benches about 14,700 s of CPU against the 12,100 s of 1b64cb0 (`doc/design_notes.md` section 20).
 
 ## 4 Transient benches
 
-Every chopped transient starts from the chopped amplifier's own settled point (`benches/settled_start.ngs`). The servo first settles on the 1 nF part of C_HP with the clock held, in phase 2 to 4.5 ms and in phase 1 to 6.5 ms. The run then steps the C_HP pins, through a source in series with the capacitor, to the mean of the two held points, which lies within tens of microvolts of the chopped point, and the clock runs from 6.55 ms. At 7.8 ms the run stops and checks that C_HP and the output have stopped moving. The other 999 nF (`benches/join.spice`), shorted until then, is set in series with a source at the settled voltage and joins the pins at 7.85 ms, so the same run goes on with 1 µF from the settled point. Tones and the common-mode step begin at the join or later, every window opens 0.5 ms after the join, and the cmrr bench's second window opens 1 ms after the step, past the step's tail (`doc/design_notes.md` section 11). The cmrr bench prints `drift_uv`, the input-referred change that the first window's own slope gives over the 3 ms between the window centres. The project's rows `cmrr_drift` (every mismatch sample) and `cmrr_drift_nominal` (tt without mismatch) in `signoff/jolt_lead.toml` hold it within ±0.1 µV. `doc/design_notes.md` section 10 describes the method and the errors that it removes.
+Every chopped transient starts from the chopped amplifier's own settled point (`benches/settled_start.ngs`). The servo first settles on the 1 nF part of C_HP with the clock held, in phase 2 to 4.5 ms and in phase 1 to 6.4 ms. The run then steps the C_HP pins, through a source in series with the capacitor, to the mean of the two held points, which lies within tens of microvolts of the chopped point, and the clock runs from 6.45 ms. At 7.8 ms the run stops and checks that C_HP and the output have stopped moving. The other 999 nF (`benches/join.spice`), shorted until then, is set in series with a source at the settled voltage and joins the pins at 7.85 ms, so the same run goes on with 1 µF from the settled point. Tones and the common-mode step begin at the join or later, every window opens 0.5 ms after the join, and the cmrr bench's second window opens 1 ms after the step, past the step's tail (`doc/design_notes.md` section 11). The cmrr bench prints `drift_uv`, the input-referred change that the first window's own slope gives over the 3 ms between the window centres. The project's rows `cmrr_drift` (every mismatch sample) and `cmrr_drift_nominal` (tt without mismatch) in `signoff/jolt_lead.toml` hold it within ±0.1 µV. `doc/design_notes.md` section 10 describes the method and the errors that it removes.
 
 Every deck sets `cshunt=1e-15`, a 1 fF capacitor from each node to ground, which is less than the wiring of any real net. It damps Newton's method at nodes that have almost no capacitance of their own while a transient starts from zero or a chopper switches, where the hv MOS models otherwise overflow to NaN and the run stops. Every deck also sets `trtol=20`, which lets the time step grow further on ngspice's estimate of the truncation error than its default of 7, with Newton's tolerances unchanged (`reltol=1e-4`). The settled start limits the step to 2 µs.
 
-The following table compares every transient figure at tt without mismatch with the decks' settings, with a tenth of the floor and with `trtol` at its default. The first column comes from the CI run of 731cf98, except ripple, whose CI rows run mismatch samples only, from `signoff sim signoff/jolt_lead.toml ripple --corner tt --samples 0` of the same commit; the other two come from the same `signoff sim` of each bench on copies of that commit with `cshunt=1e-16` or without `trtol=20` in every deck. All are schematic figures.
+The following table compares every transient figure at tt without mismatch with the decks' settings, with a tenth of the floor and with `trtol` at its default, for the first circuit, whose servo drove injection resistors from voltage buffers; the comparison was not repeated on the current-injection servo. The first column comes from the CI run of 731cf98, except ripple, whose CI rows run mismatch samples only, from `signoff sim signoff/jolt_lead.toml ripple --corner tt --samples 0` of the same commit; the other two come from the same `signoff sim` of each bench on copies of that commit with `cshunt=1e-16` or without `trtol=20` in every deck. All are schematic figures.
 
 | Figure at tt | Decks: 1 fF, `trtol=20` | 0.1 fF | `trtol` 7 |
 |---|---|---|---|
@@ -77,6 +83,8 @@ The following table compares every transient figure at tt without mismatch with 
 
 The floor moves the folded-node excursion by 1.1 mV (1.5 %), the CMRR figure by 0.45 dB, which is 9 nV at the input on a step effect of 0.17 µV, and the current shift by 2 %. `trtol` at 7 moves CMRR by 0.10 dB (2 nV at the input), the current shift by 1.2 % and the excursion by 0.04 mV. `drift_uv` stays within 0.001 µV of zero in all three columns. The gain, the supply current and the start-up time move by less than 0.02 %, and the offset_tone gain shift by at most 0.000014 dB, under 2 ppm of gain. The ripple figure without mismatch is below a nanovolt in all three columns, which is numerical noise.
 
+The held benches (ac, noise, stability, offset_range) start from a transient operating point. The stability bench runs each of its sixteen injections on one amplifier from its own operating point (`doc/design_notes.md` section 17). The offset_range bench holds the clock in each phase and settles the servo on 1 nF at ±300 mV from C_HP charged to 3.5 times the offset, for 6 ms (`doc/design_notes.md` section 16).
+
 The fixture also carries pulse sources, loaded by resistors only, that put breakpoints every 5 ns through every clock edge and from 20 to 115 ns after it, where the phase generator's delayed phases switch, through the one edge of the held phase 1, and every microsecond through the first 0.4 ms of each start. Without them one time step now and then crosses a switching event, Newton's method diverges and the hv MOS models return NaN, from which ngspice does not recover. This is where the runs of the first circuit stopped (`doc/design_notes.md` sections 5 and 10).
 
 ## 5 Use
@@ -91,7 +99,7 @@ The tests, the measurement scripts' unit tests and then `signoff run` on each co
 
     make test
 
-One bench at one corner is `make bench BENCH=ripple CORNER=ss_3v0_0c`. The records kept outside CI are `make cmrr-zero-step` and `make held-points`. The block benches in `benches/blocks/` print the figures of each leaf in its real load, for example `make bench BENCH=block_chopper`. No row reads them, and `make crossings` runs them outside CI at the crossed corners that `benches/blocks/crossings.toml` declares, one folder per run under `build/crossings/`.
+One bench at one corner is `make bench BENCH=ripple CORNER=ss_3v0_0c`. The block benches in `benches/blocks/` print the figures of each leaf in its real load, for example `make bench BENCH=block_chopper`, and `make bench` takes them, with `held_points`, from `benches/blocks/crossings.toml`, outside CI. No row reads them. `make crossings` runs the block benches, the start-up and the servo range at the crossed corners that file declares, one folder per run under `build/crossings/`. The other records kept outside CI are `make cmrr-zero-step` and `make held-points`.
 
 ## 6 Files
 

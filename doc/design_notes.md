@@ -198,7 +198,7 @@ The offset_range bench settles the servo on 1 nF with the clock held. At ss_3v0_
 
 The stability bench joined sixteen copies of the amplifier, one for each injection of each loop, in one matrix, so that one transient operating point, 1 ms in 0.5 µs steps, served every run. One copy alone takes 12.5 s that way at tt and eight take 134 s, but the joined sixteen ran for 52 minutes at tt and then stopped with "timestep too small". The CI run of 579ccf9 took 4414 s and failed; the part of its output on record does not name the failing item, and a run of over 30 minutes is a time-out. Dynamic gmin stepping found the point of all sixteen at tt in 168 s, but it fails at ss_3v0_0c, and the transient operating point that follows it then fails too.
 
-The bench now has one amplifier with all its probes, and runs the sixteen injections of each phase one after another, each from its own 1 ms transient operating point, the start that every held bench of the whole circuit uses at every corner. The margins at tt are those of the joined copies to the fourth decimal, and the bench takes 455 s of CPU at tt (`signoff sim` of the stability bench, schematic).
+The bench now has one amplifier with all its probes, and runs the sixteen injections of each phase one after another, each from its own operating point. The margins at tt are those of the joined copies to the fourth decimal, and the bench takes 455 s of CPU at tt (`signoff sim` of the stability bench, schematic). In CI of 636f680 each operating point was a 1 ms transient operating point in 0.5 µs steps, and all sixteen runs of held phase 2 at ff_3v6_70c stopped in it with "timestep too small", so the row had no value there. Source stepping finds that point, and each run now tries it first; where it fails, at tt and ss_3v0_0c, the same transient operating point follows and succeeds. Gmin stepping is no substitute: it fails at ss_3v0_0c and leaves a state from which the transient operating point fails too.
 
 The follower loops were then printed at 455.4°. Their return ratio passes through a sharp pole and zero between 30 and 100 Hz, where the follower's loop runs on through the servo, and the unwrapped phase turned by a whole turn between two points of the 20-per-decade sweep. The phase margin is the distance of the phase from −180° at the crossover, which is defined modulo 360°, so the measurement now takes it into (−180°, 180°], and the followers read 95.4° at tt.
 
@@ -222,4 +222,18 @@ The records of the ripple bench at ss_3v0_0c and ff_3v6_70c, 16 samples each, st
 
 The following table gives the CPU time of each bench of CI, the sum over its runs, from the run folders of the CI run named in the README, on this machine; the last column gives the run of 1b64cb0, from the review of the settled starts, on the review's machine. One cmrr run of 1b64cb0 took 539 s at tt on this machine and about 290 s on the review's, so the review's machine was about 1.86 times faster, and the middle column gives the same run scaled by that factor.
 
-@CPU_TABLE@
+| Bench | Runs | CI of 636f680, this machine (s) | Same, scaled to the review's machine (s) | CI of 1b64cb0, the review's machine (s) |
+|---|---|---|---|---|
+| cmrr | 19 | 12,759 | 6,860 | 5,517 |
+| ripple | 16 | 3,571 | 1,920 | 1,625 |
+| offset_tone | 3 | 3,252 | 1,748 | 1,479 |
+| function | 3 | 2,809 | 1,510 | 1,410 |
+| stability | 3 | 1,894 | 1,018 | 974 |
+| startup | 3 | 885 | 476 | 515 |
+| idd | 3 | 819 | 440 | 392 |
+| offset_range | 3 | 759 | 408 | not a bench then |
+| noise | 6 | 325 | 175 | 155 |
+| ac | 3 | 233 | 125 | 71 |
+| all | 62 | 27,306 | 14,681 | 12,138 |
+
+Each figure is the time from the start of a run's deck to the end of its log, summed over the bench's runs, so it includes the slowing of eight runs sharing the machine: one cmrr run took 550 s at tt alone and 672 s on average in CI. The planted fault took 132 s and the core's configuration 62 s more. The benches' 27,306 s are about 14,700 s on the review's machine, above the 12,100 s of 1b64cb0, so CI's CPU time is not yet within that budget. The cmrr bench gives almost half of it, and its runs are 7 % longer than in 1b64cb0 (one run 539 s at tt on this machine then, 550 s now, each alone), offset_range is new, and the stability bench costs about the same as before. The block benches and held_points, about 620 s per corner, no longer run in CI.
