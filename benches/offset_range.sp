@@ -33,9 +33,9 @@ foreach offset_value 0.3 -0.3
       alterparam clock_low = 0
       alterparam clock_high = 0
     end
-    reset
     let preset = $offset_value*3.5
-    alter @vshift[pwl] = [ 0 $&preset 1 $&preset ]
+    alterparam servo_preset = $&preset
+    reset
     optran 0 0 0 0.02u 0.05m 0
     tran 2u 6m
     let run_stop = 0
