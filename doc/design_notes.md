@@ -196,7 +196,7 @@ The offset_range bench settles the servo on 1 nF with the clock held. At ss_3v0_
 
 ## 17 The stability bench's operating point
 
-The stability bench joined sixteen copies of the amplifier, one for each injection of each loop, in one matrix, so that one transient operating point, 1 ms in 0.5 µs steps, served every run. One copy alone takes 12.5 s that way at tt and eight take 134 s, but the joined sixteen ran for 52 minutes at tt and then stopped with "timestep too small". The CI run of 579ccf9 took 4414 s and failed; the part of its output on record does not name the failing item, and a run of over 30 minutes is a time-out. Dynamic gmin stepping found the point of all sixteen at tt in 168 s, but it fails at ss_3v0_0c, and the transient operating point that follows it then fails too.
+The stability bench joined sixteen copies of the amplifier, one for each injection of each loop, in one matrix, so that one transient operating point, 1 ms in 0.5 µs steps, served every run. One copy alone takes 12.5 s that way at tt and eight take 134 s, but the joined sixteen ran for 52 minutes at tt and then stopped with "timestep too small". The CI run of 579ccf9 took 4414 s and failed; the part of its output on record does not name the failing item, and a run of over 30 minutes is a time-out. Dynamic gmin stepping found the point of all sixteen at tt in 168 s (`signoff sim` of the stability bench, schematic), but it fails at ss_3v0_0c, and the transient operating point that follows it then fails too.
 
 The bench now has one amplifier with all its probes, and runs the sixteen injections of each phase one after another, each from its own operating point. The margins at tt are those of the joined copies to the fourth decimal, and the bench takes 455 s of CPU at tt (`signoff sim` of the stability bench, schematic). In CI of 636f680 each operating point was a 1 ms transient operating point in 0.5 µs steps, and all sixteen runs of held phase 2 at ff_3v6_70c stopped in it with "timestep too small", so the row had no value there. Source stepping finds that point, and each run now tries it first; where it fails, at tt and ss_3v0_0c, the same transient operating point follows and succeeds. Gmin stepping is no substitute: it fails at ss_3v0_0c and leaves a state from which the transient operating point fails too.
 
