@@ -36,10 +36,13 @@ foreach phase 1 2
     echo "error: phase $phase operating point off, cm $&output_cm dm $&output_dm"
     quit 1
   end
-  * 0.2 Hz bands round 10 Hz and round the chopping frequency
+  * A 0.2 Hz band round 10 Hz and a 200 Hz band round the chopping
+  * frequency. ngspice integrates each interval as a power law, and over
+  * a 0.2 Hz band at 20 kHz the last-digit jitter of a small contributor
+  * gave an exponent of thousands, which overflowed to NaN.
   noise v(voutp, voutn) vdiff lin 3 9.9 10.1 1
   print all > servo_noise_10hz_phase{$phase}.txt
-  noise v(voutp, voutn) vdiff lin 3 19999.9 20000.1 1
+  noise v(voutp, voutn) vdiff lin 3 19900 20100 1
   print all > servo_noise_20khz_phase{$phase}.txt
   * the signal band, integrated by ngspice over the sweep
   noise v(voutp, voutn) vdiff dec 20 0.5 150 1

@@ -237,3 +237,16 @@ The following table gives the CPU time of each bench of CI, the sum over its run
 | all | 62 | 27,306 | 14,681 | 12,138 |
 
 Each figure is the time from the start of a run's deck to the end of its log, summed over the bench's runs, so it includes the slowing of eight runs sharing the machine: one cmrr run took 550 s at tt alone and 672 s on average in CI. The planted fault took 132 s and the core's configuration 62 s more. The benches' 27,306 s are about 14,700 s on the review's machine, above the 12,100 s of 1b64cb0, so CI's CPU time is not yet within that budget. The cmrr bench gives almost half of it, and its runs are 7 % longer than in 1b64cb0 (one run 539 s at tt on this machine then, 550 s now, each alone), offset_range is new, and the stability bench costs about the same as before. The block benches and held_points, about 620 s per corner, no longer run in CI.
+
+Cheaper settings were tried for CPU time, and none was taken. A profile of the ripple run at tt without mismatch (`rusage all` added to a copy of the deck, schematic, circuits of c115c42) gave 30,270 time points and 97,737 Newton iterations in 132 s, 82 % of it in the models' evaluation. About 435 points fall in each chopper period, 65 of them in the first 20 ns after each clock edge and 118 in the 20 to 120 ns after it, where the phase generator's delayed lines and the choppers switch, so the cost follows the number of edges, not the length of the quiet half-periods. The following table gives the runs, each `signoff sim` of the ripple and cmrr benches at tt on a copy of c115c42 with every deck's options changed, three mismatch samples and the run without mismatch, schematic; the time is that of the ripple run without mismatch alone.
+
+| Settings | Ripple run alone (s) | cmrr, samples 1 to 3 (dB) | cmrr without mismatch (dB) | drift without mismatch (µV) |
+|---|---|---|---|---|
+| the decks' (`trtol=20`, gear) | 106 | 115.94 / 122.46 / 113.96 | 113.47 | −0.0185 |
+| `trtol=50` | 86 | 116.41 to 131.39 | 113.20 | −0.0179 |
+| trapezoidal integration | 88 | 113.66 to 120.97 | 111.12 | −0.0186 |
+| both | not run alone | 104.46 to 114.40 | 106.33 | −0.0378 |
+| `trtol` at its default of 7 | not run | not run | 112.78 | −0.0187 |
+| KLU in place of Sparse | not run alone | not run | 113.49 | −0.0197 |
+
+CMRR is the difference of two output means of about 20 µV, so it moves by several decibels with the truncation-error control, and the faster settings were rejected for that. `trtol` at 7 moves it by 0.7 dB from the decks' setting, which is the accuracy the figures carry. KLU gives the same figures within round-off but saved only about 4 %, and an earlier change of solver had moved the stops at clock edges without removing them (section 5), so the decks keep Sparse. Shorter waits were read from the same runs' records: a second CMRR window opened 0.5 ms after the step, in place of 1 ms, reads 0.04 to 0.21 dB high in these four runs, and a first window opened 0.2 ms after the join, in place of 0.5 ms, reads 0.5 to 1.3 dB low and takes `drift_uv` from −0.019 to −0.110 µV, past the row's bar, so both waits stay.
