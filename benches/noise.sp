@@ -18,14 +18,15 @@ VZERO     VINNS   CM      0
 
 .control
 * Held operating points come from a 1 ms transient after a reset, as in the
-* ac bench.
+* ac bench, but in 0.4 us steps: at ff_3v6_70c and 0 C the 0.5 us steps
+* stopped where the amplifier leaves its start-up latch, about 50 us in.
 foreach phase 1 2
   if $phase = 2
     alterparam clock_low = 0
     alterparam clock_high = 0
   end
   reset
-  optran 0 0 0 0.5u 1m 0
+  optran 0 0 0 0.4u 1m 0
   op
   let output_cm = (v(voutp) + v(voutn))/2 - v(vref)
   let output_dm = v(voutp) - v(voutn)
@@ -34,7 +35,7 @@ foreach phase 1 2
     quit 1
   end
   reset
-  optran 0 0 0 0.5u 1m 0
+  optran 0 0 0 0.4u 1m 0
   noise v(voutp, voutn) vdiff lin 3 19.9k 20.1k 1
   print all > noise_contributors_phase{$phase}.txt
   setplot previous

@@ -53,9 +53,19 @@ XWIRE_VCASN        NCASC      VSS        cparasitic c=20f ; cascode gate line
 * ----------------------------------------------------------------------------
 * Integrator
 * ----------------------------------------------------------------------------
+* input filter
+* The core's output steps, fed straight to the pair, came out of it as a
+* common-mode current on the C_HP pins, which the followers pass on to the
+* degeneration nodes. With the pair saturated at the end of the range,
+* that loop oscillated; the filter opens it far above the servo's corner.
+XRSENSE_P          SENSEP     FILTEREDP  VSS  rppd w=0.5u l=1923u b=0 ; 1 Mohm, 16 kHz with its capacitor
+XRSENSE_N          SENSEN     FILTEREDN  VSS  rppd w=0.5u l=1923u b=0 ; 1 Mohm
+XCSENSE_P          FILTEREDP  VSS        cap_cmim w=81.6u l=81.6u ; 10 pF
+XCSENSE_N          FILTEREDN  VSS        cap_cmim w=81.6u l=81.6u ; 10 pF
+
 * input pair
-XMINT_INPUT_P      CHPN       SENSEP     SOURCEP    VSS  sg13_hv_nmos  w=40u     l=10u    as=13.6p    ad=13.6p    ps=80.68u    pd=80.68u    ; weak inversion, low gate-source voltage
-XMINT_INPUT_N      CHPP       SENSEN     SOURCEN    VSS  sg13_hv_nmos  w=40u     l=10u    as=13.6p    ad=13.6p    ps=80.68u    pd=80.68u    ; weak inversion, low gate-source voltage
+XMINT_INPUT_P      CHPN       FILTEREDP  SOURCEP    VSS  sg13_hv_nmos  w=40u     l=10u    as=13.6p    ad=13.6p    ps=80.68u    pd=80.68u    ; weak inversion, low gate-source voltage
+XMINT_INPUT_N      CHPP       FILTEREDN  SOURCEN    VSS  sg13_hv_nmos  w=40u     l=10u    as=13.6p    ad=13.6p    ps=80.68u    pd=80.68u    ; weak inversion, low gate-source voltage
 
 * degeneration
 XRINT_DEGEN_P      SOURCEP    DEGENMID   VSS  rppd w=0.5u l=6600u b=0 ; half of 1/Gm, 0.5 Hz with the 7.5 uS transconductor

@@ -47,7 +47,7 @@ VHOLD     CHPHOLD CHPN    {chp_hold}
 
 .control
 * held phase 1, operating point from a 1 ms transient as in the ac bench
-optran 0 0 0 0.5u 1m 0
+optran 0 0 0 0.4u 1m 0
 op
 let output_cm = (v(voutp) + v(voutn))/2
 let output_dm = v(voutp) - v(voutn)
@@ -72,7 +72,7 @@ let held = v(chpp) - v(chpn)
 alterparam hold = 1
 alterparam chp_hold = $&held
 reset
-optran 0 0 0 0.5u 1m 0
+optran 0 0 0 0.4u 1m 0
 ac dec 20 0.01 100meg
 let forward = (v(voutp) - v(voutn))/(v(feedbackp) - v(feedbackn))
 let forward_db = db(forward)

@@ -250,3 +250,29 @@ Cheaper settings were tried for CPU time, and none was taken. A profile of the r
 | KLU in place of Sparse | not run alone | not run | 113.49 | −0.0197 |
 
 CMRR is the difference of two output means of about 20 µV, so it moves by several decibels with the truncation-error control, and the faster settings were rejected for that. `trtol` at 7 moves it by 0.7 dB from the decks' setting, which is the accuracy the figures carry. KLU gives the same figures within round-off but saved only about 4 %, and an earlier change of solver had moved the stops at clock edges without removing them (section 5), so the decks keep Sparse. Shorter waits were read from the same runs' records: a second CMRR window opened 0.5 ms after the step, in place of 1 ms, reads 0.04 to 0.21 dB high in these four runs, and a first window opened 0.2 ms after the join, in place of 0.5 ms, reads 0.5 to 1.3 dB low and takes `drift_uv` from −0.019 to −0.110 µV, past the row's bar, so both waits stay.
+
+## 21 Headroom of the output OTA's folding sinks
+
+At the crossings the OTA's folding sinks sat near or below the model's saturation voltage: 210 mV of drain-source voltage against 213 mV at tt, 194 against 229 mV at ff_3v0_70c and 100 against 254 mV at ff_3v6_70c_wcs, where the OTA's DC gain fell to 84.4 dB. The cascode gate came from two stacked nmos diodes, which follow neither the sinks' 0.7 V of rppd degeneration, which grows with high-resistance passives, nor its fall in Vgs at ff. The lower diode is now an rppd string, drawn like the sink replica, that carries the same 0.5 µA and drops 1.4 times the sinks' 0.7 V, with the upper diode standing on it, so the cascode gate follows the degeneration drop and its spread. The clamps of the folded nodes take their gate from a tap of the string 0.2 V below the diode, and are 16 µm wide in place of 2 µm: with the narrow clamps the start-up surge lifted the folded nodes to 1.91 V at ff_3v6_70c_wcs, and with the wide ones to 1.62 V, as before. Both new gate lines carry a 20 fF wire load; without them the held operating point failed at ss_3v0_0c in phase 2.
+
+The following table gives the sinks before and after (`signoff sim` of block_output_ota with `benches/blocks/crossings.toml`, schematic, on af4f5b0 and on the same with the change).
+
+| Corner | Sink Vds / Vdsat before (mV) | After (mV) | OTA DC gain before / after (dB) |
+|---|---|---|---|
+| tt | 210 / 213 | 363 / 212 | 93.2 / 94.5 |
+| ss_3v0_0c | 216 / 205 | 384 / 204 | 96.6 / 97.9 |
+| ff_3v0_70c | 194 / 229 | 339 / 226 | 87.1 / 87.9 |
+| ss_3v0_0c_bcs | 345 / 204 | 330 / 204 | 96.0 / 96.0 |
+| ff_3v6_70c_wcs | 100 / 254 | 401 / 227 | 84.4 / 88.0 |
+
+The folded nodes sit 0.16 to 0.17 V higher (1.07 V at tt, 1.14 V at ss_3v0_0c). The core's cascodes above them keep 775 mV against a Vdsat of 102 mV at ss_3v0_0c, and the core's input pair M1 moves by less than 0.4 mV (block_cfia_core at the five corners). The supply current at tt moves from 24.535 to 24.569 µA (idd bench), and the folded-node excursion at the chopper edges falls from 66.1 to 52.6 mV at tt (ripple bench without mismatch); why the excursion fell was not looked into. The noise bench's held operating point at ff_3v6_70c and 0 °C then stopped in its 1 ms transient, where the amplifier leaves its start-up latch about 50 µs in, with 0.5 µs steps, and converged with 0.2, 0.4 and 0.6 µs; the bench now takes 0.4 µs steps, which give the same figures where both converge.
+
+## 22 Oscillation of the servo at the end of its range
+
+At +300 mV of electrode offset the settled start, which slews the servo from zero on 1 nF, reached the switch from held phase 2 to held phase 1 with C_HP at 0.83 V of the 0.99 V it needs and the output saturated (2.85 V and 0.52 V). At the switch the degeneration nodes, their midpoint and the servo's outputs began to swing together from 0.08 V to 2.6 V at about 350 kHz, ngspice fell to steps of about 14 ns, and by 6.4 ms C_HP stood at 0.88 V with the output 460 mV off (tt, schematic, the cmrr deck's settled start run by hand to 6.4 ms). The held offset_range run at ss_3v0_0c_bcs fell into the same state from its preset.
+
+The loop was found by replacing parts of it with ideal sources. With the servo's outputs pinned and their currents fed to the core by ideal sources, it still oscillated, so neither the output copies' compliance, their hold capacitors nor the servo chopper is the cause; with the integrator's inputs pinned as well, it was quiet. The output's step comes out of the saturated integrator pair as a current into one C_HP pin only, half of it common mode, which the pins' 5 pF alone carry. The followers, slowed to about 10 mV/µs by their 28 pF Miller capacitors, lose their inputs, their pmos and nmos copies stop matching (0 to 46 µA against 6 to 12 µA), and once the net sink exceeds the core branches' 2 × 1.94 µA the input pair turns off. With C_HP held or preset at the same 0.847 V the held phase 1 is stable, so this is a second state that needs the kick.
+
+Each integrator input now has a 1 MΩ and 10 pF low-pass to ground (16 kHz). A 5 or 10 pF capacitor between the two inputs did not stop the oscillation, nor did 10 pF between them with 1 pF to ground, and an rhigh resistor in place of the rppd one made the held operating point of the noise bench fail at ff_3v6_70c. With the filter the settled start at +300 mV no longer oscillates after the switch and reaches 0.9926 V of C_HP by 6.4 ms, and offset_range at ss_3v0_0c_bcs gives ±0.76 mV (scratch decks and `signoff sim`, schematic).
+
+With the clock running the same state has a second way in, which the filter does not close. From C_HP at zero on 1 nF at ±300 mV (the startup deck with the offset added, scratch copy, tt), at about 0.3 V of C_HP one follower lags its input, its nmos output gate, whose only pull-down is a 25 nA sink, climbs from 0.44 to 1.05 V, its nmos copy sinks 6.9 µA while the pmos copy swings from 0 to 34 µA, and the degeneration midpoint falls to 0.42 V; the run then stops at 1.669 ms. The circuit before the filter entered the same oscillation at the same point and ran on in it. Four times the class-AB control current, the same with twice the follower tail, the output hold capacitors removed and four times larger each still failed between 1.1 and 1.8 ms. This stands open on the pending list as `overload_300mv`.
