@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/jolt_lead.toml
 CORNER  ?= tt
 
-.PHONY: function bench test unit signoff lock records cmrr-zero-step held-points crossings
+.PHONY: function bench test unit signoff lock records cmrr-zero-step cmrr-300mv held-points crossings
 
 # ----------------------------------------------------------------------------
 # Main job: the whole circuit at typical
@@ -43,11 +43,17 @@ signoff:
 # ----------------------------------------------------------------------------
 # Records outside CI
 # ----------------------------------------------------------------------------
-records: cmrr-zero-step held-points
+records: cmrr-zero-step cmrr-300mv held-points
 
 # the cmrr bench with no common-mode step: its two windows differ by drift alone
 cmrr-zero-step:
 	$(SIGNOFF) sim $(CONFIG) cmrr --corner $(CORNER) --samples 0 --at step=0
+
+# the common-mode step on +300 mV of electrode offset, C_HP preset near
+# its point, since from zero the servo on 1 nF reaches it only after the
+# held phase 2 has ended
+cmrr-300mv:
+	$(SIGNOFF) sim $(CONFIG) cmrr --corner $(CORNER) --samples 0 --at offset=0.3 --at servo_preset=1.05
 
 # held outputs across the step with C_HP fixed
 held-points:

@@ -35,30 +35,32 @@ The top cell `jolt_lead` (`circuits/jolt_lead.spice`) has the following pins.
 
 ## 3 Results
 
-All figures below come from the schematic view (no layout is drawn yet), simulated with junction areas and estimated wire loads, in one run of `.ci/run` on a fresh clone of commit 636f680 beside `../shared`, with an empty HOME, on this machine's 8 cores. A later commit changes the stability bench's operating point (below), the documents and the pending list. The whole of CI took 4165 s, and its benches used 27,306 s of run time (`doc/design_notes.md` section 20). The following table gives each row of the specification, and the project's own rows, with its figure at the three corners; the limits are the specification's, or the project's where the row says so.
+All figures below come from the schematic view (no layout is drawn yet), simulated with junction areas and estimated wire loads, in one run of `.ci/run` on a fresh clone of commit d990255 beside `../shared`, with an empty HOME, on this machine's 8 cores. The whole of CI took 1847 s, and its benches used 13,576 s of run time (`doc/design_notes.md` section 20). The following table gives each row of the specification, and the project's own rows, with its figure at the three corners; the limits are the specification's, or the project's where the row says so.
 
 | Row | Limit | tt | ss_3v0_0c | ff_3v6_70c | State |
 |---|---|---|---|---|---|
-| Gain at 100 Hz, held phases (dB) | 39.7 to 40.3 | 39.95 | 39.95 | 39.92 | met |
-| Input noise at 20 kHz, 0 / 70 °C (nV/√Hz), an estimate from .noise | at most 90 | 70.6 / 80.8 | 74.0 / 84.7 | 67.1 / 77.1 | met; stretch (70) missed at 70 °C and at ss_3v0_0c, 0 °C |
-| Ripple at 20 kHz, `ripple_mvpp`, 16 mismatch samples (mVpp) | at most 100 | 1.20 to 33.62 | mismatch runs at tt only | | met |
-| Ripple waveform, `ripple_pp_mv`, 16 mismatch samples (mV), project row `ripple_pp` | at most 100 | 1.76 to 46.55 | mismatch runs at tt only | | met |
-| CMRR, 16 mismatch samples (dB) | at least 100 | 110.56 to 123.00 | mismatch runs at tt only | | met; stretch (110) met |
-| CMRR without mismatch (dB) | at least 100 | 113.47 | 104.16 | 110.84 | met |
-| `drift_uv`, 16 samples / without mismatch (µV), project rows | ±0.1 | −0.0235 to −0.0100 / −0.0185 | −0.0038 without mismatch | −0.0110 without mismatch | met |
-| Gain shift at +50 / −50 mV offset (dB) | ±0.5 | −0.030 / −0.030 | −0.024 / −0.024 | −0.050 / −0.050 | met |
-| Supply current at 3.3 V, 27 °C, +50 mV offset (µA) | at most 26 | 24.54 | 24.25 | 24.88 | met |
-| Whole-circuit gain, 2 mVpp 100 Hz tone (dB) | 39.5 to 40.5 | 39.94 | 39.95 | 39.92 | met |
-| Smallest phase margin of all loops (deg) | at least 45 | 64.9 | 67.6 | no value in CI; 61.5 after the fix below | failed in CI at ff_3v6_70c |
-| Servo start-up from a 10 µs supply ramp (ms) | at most 2 | 0.51 | 0.51 | 0.50 | met |
-| Output at ±300 mV of electrode offset, held (mV), project row `offset_range` | ±50 | ±0.70 | ±0.76 | ±1.74 | met |
+| Gain at 100 Hz, held phases (dB) | 39.7 to 40.3 | 39.95 | 39.95 | 39.93 | met |
+| Input noise at 20 kHz, 0 / 70 °C (nV/√Hz), an estimate from .noise | at most 90 | 70.6 / 80.8 | 74.0 / 84.4 | 67.1 / 77.2 | met; stretch (70) missed at 70 °C and at ss_3v0_0c, 0 °C |
+| Ripple at 20 kHz, `ripple_mvpp`, 16 mismatch samples (mVpp) | at most 100 | 1.44 to 19.85 | mismatch runs at tt only | | met |
+| Ripple waveform, `ripple_pp_mv`, 16 mismatch samples (mV), project row `ripple_pp` | at most 100 | 2.14 to 28.30 | mismatch runs at tt only | | met |
+| CMRR, 16 mismatch samples (dB) | at least 100 | 109.23 to 136.01 | mismatch runs at tt only | | met; stretch (110) missed in 2 samples |
+| CMRR without mismatch (dB) | at least 100 | 111.21 | 102.70 | 112.39 | met |
+| `drift_uv`, 16 samples / without mismatch (µV), project rows | ±0.1 | −0.0237 to −0.0102 / −0.0206 | −0.0260 without mismatch | −0.0109 without mismatch | met |
+| Gain shift at +50 / −50 mV offset (dB) | ±0.5 | −0.030 / −0.030 | −0.024 / −0.024 | −0.049 / −0.049 | met |
+| Supply current at 3.3 V, 27 °C, +50 mV offset (µA) | at most 26 | 24.57 | 24.30 | 24.90 | met |
+| Whole-circuit gain, 2 mVpp 100 Hz tone (dB) | 39.5 to 40.5 | 39.95 | 39.95 | 39.93 | met |
+| Smallest phase margin of all loops (deg) | at least 45 | 64.9 | 67.6 | 61.4 | met |
+| Servo start-up from a 10 µs supply ramp (ms) | at most 2 | 0.51 | 0.51 | 0.51 | met |
+| Output at ±300 mV of electrode offset, held (mV), project row `offset_range` | ±50 | ±0.70 | ±0.76 | ±1.91 | met |
 | Model against transistors at 100 Hz (dB) | ±0.2 | | | | model not built |
 
-The verdict was SIGNOFF FAIL for `jolt_lead`, exit 1, and SIGNOFF OPEN for `cfia_core`. Every row but one was met or stood on the pending list. The stability bench gave no value at ff_3v6_70c: every run of held phase 2 there stopped in its 1 ms transient operating point with "timestep too small" (`doc/design_notes.md` section 17). The bench now tries source stepping first, and the transient operating point follows where that fails. After that change, made on a later commit, the stability bench alone gives 61.5° at ff_3v6_70c, 64.9° at tt and 67.6° at ss_3v0_0c (`signoff sim signoff/jolt_lead.toml stability --corner CORNER`, schematic); the whole of CI was not run again on it.
+The verdict was SIGNOFF OPEN for both configurations, exit 0: 15 of 16 items of `jolt_lead` and the planted fault passed, and the model's row stands on the pending list. The phase margins per loop are, at tt, ss_3v0_0c and ff_3v6_70c: current-feedback loop 91.1°, 91.2° and 90.9°; output common mode 110.7°, 99.2° and 123.1°; output CMFB 110.5°, 99.2° and 123.3°; tap common mode below unity at all three; servo 90.0°; followers 95.4°, 97.9° and 94.3°; integrator CMFB 64.9°, 67.6° and 61.4°.
 
-CI ran 50 transient benches of the whole circuit (ripple 16, cmrr 19, function 3, offset_tone 3, idd 3, startup 3, offset_range 3), and every one ran to its end and gave its figures. The folded-node excursion at the chopper edges is 45.0 to 90.4 mV over the corners (66.2 mV at tt), above the 50 mV target of the plan's review except at ss_3v0_0c. The held .ac gives a high-pass corner of 0.553 Hz at tt, 0.502 Hz at ss_3v0_0c and 0.609 Hz at ff_3v6_70c, and a closed-loop pole of 1089, 993 and 1157 Hz. The servo's in-band noise, 80.2 nV/√Hz at 10 Hz at tt input-referred, is about four times the plan's budget of 20 nV/√Hz (`doc/design_review.rst` section 3). Every open item is listed in `signoff/pending`, which CI prints; the verdict of this circuit is not a sign-off.
+CI ran 50 transient benches of the whole circuit (ripple 16, cmrr 19, function 3, offset_tone 3, idd 3, startup 3, offset_range 3), and every one ran to its end and gave its figures. The folded-node excursion at the chopper edges is 37.5 to 74.3 mV over the corners (52.6 mV at tt, 52.2 to 56.2 mV over the ripple samples), above the 50 mV target of the plan's review except at ss_3v0_0c. The held .ac gives a high-pass corner of 0.554 Hz at tt, 0.503 Hz at ss_3v0_0c and 0.609 Hz at ff_3v6_70c, and a closed-loop pole of 1102, 1001 and 1178 Hz. The servo's in-band noise, 80.2 nV/√Hz at 10 Hz at tt input-referred, is about four times the plan's budget of 20 nV/√Hz (`doc/design_review.rst` section 3).
 
-CI took 4165 s (69.4 minutes) on this machine, above the 30-minute budget. This machine ran one cmrr run of commit 1b64cb0 in 539 s, against about 290 s in the review's CI of that commit, which took 1665 s in all; scaled by that factor, this CI would take about 37 minutes there, and its benches about 14,700 s of CPU against the 12,100 s of 1b64cb0 (`doc/design_notes.md` section 20).
+The output OTA's change of design note 21, which keeps its folding sinks in saturation at every crossing, took CMRR without mismatch from 113.47 to 111.21 dB at tt and from 104.16 to 102.70 dB at ss_3v0_0c, and the worst mismatch sample from 110.56 to 109.23 dB, so the 110 dB stretch goal is now missed in two samples (CI of 636f680 against this run; the servo's input filter alone gave 113.54 dB at tt, `signoff sim` of the cmrr bench). Every row is still met. At ±300 mV of electrode offset the held points are met at every corner and crossing, but the chopped amplifier falls into an oscillation while its servo slews (`doc/design_review.rst` R44 and R51), and the common-mode step at +300 mV is not recorded; both stand on the pending list. Every open item is listed in `signoff/pending`, which CI prints; the verdict of this circuit is not a sign-off.
+
+CI took 1847 s (30.8 minutes) on this machine, and one other ngspice run of the project's, outside CI, shared the machine for its first 22 minutes. That is above the 30-minute budget, and the benches' 13,576 s of run time are above the 12,100 s of the review's CI of 1b64cb0. This machine ran one cmrr run without mismatch in 277 s alone and 326 s on average in CI, against about 290 s per cmrr run in that review's CI, so the two machines are about as fast, and the comparison holds without scaling. Cheaper solver settings were tried and rejected because they move CMRR by several decibels (`doc/design_notes.md` section 20).
 
 ## 4 Transient benches
 
@@ -99,7 +101,7 @@ The tests, the measurement scripts' unit tests and then `signoff run` on each co
 
     make test
 
-One bench at one corner is `make bench BENCH=ripple CORNER=ss_3v0_0c`. The block benches in `benches/blocks/` print the figures of each leaf in its real load, for example `make bench BENCH=block_chopper`, and `make bench` takes them, with `held_points`, from `benches/blocks/crossings.toml`, outside CI. No row reads them. `make crossings` runs the block benches, the start-up and the servo range at the crossed corners that file declares, one folder per run under `build/crossings/`. The other records kept outside CI are `make cmrr-zero-step` and `make held-points`.
+One bench at one corner is `make bench BENCH=ripple CORNER=ss_3v0_0c`. The block benches in `benches/blocks/` print the figures of each leaf in its real load, for example `make bench BENCH=block_chopper`, and `make bench` takes them, with `held_points`, from `benches/blocks/crossings.toml`, outside CI. No row reads them. `make crossings` runs the block benches, the start-up and the servo range at the crossed corners that file declares, one folder per run under `build/crossings/`. The other records kept outside CI are `make cmrr-zero-step`, `make cmrr-300mv` (the common-mode step on +300 mV of electrode offset, which does not yet finish, `doc/design_review.rst` section 5) and `make held-points`.
 
 ## 6 Files
 
