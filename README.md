@@ -17,7 +17,7 @@ VINP,VINN -> chopper (input) -> cfia_core: M1 pair + Rs ---+--> folded nodes -> 
 CLK -> phase_generator -> PH1/PH2 (non-overlapping), PO1/PO2 (overlapping)      IBIAS -> bias -> every block
 ```
 
-The servo's gm-C integrator holds the output's low-frequency part on C_HP. Its transconductor, two class-AB followers across a 267 kΩ resistor, turns the voltage on C_HP into a current at 7.62 µS, and its cascoded source and sink outputs inject that current, chopped, into the input pair's sources. It cancels up to ±300 mV of electrode offset.
+The servo's gm-C integrator, behind a 16 kHz low-pass at each input, holds the output's low-frequency part on C_HP. Its transconductor, two class-AB followers across a 267 kΩ resistor, turns the voltage on C_HP into a current at 7.62 µS, and its cascoded source and sink outputs inject that current, chopped, into the input pair's sources. It cancels up to ±300 mV of electrode offset.
 
 ## 2 Pins
 
