@@ -46,7 +46,8 @@ VHOLD     CHPHOLD CHPN    {chp_hold}
 .option trtol=20 method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
 
 .control
-* held phase 1, operating point from a 1 ms transient as in the ac bench
+* held phase 1, operating point from a 1 ms transient in 0.4 us steps, as
+* in the noise bench; with 0.5 us steps it stopped at ff_3v6_70c_wcs
 optran 0 0 0 0.4u 1m 0
 op
 let output_cm = (v(voutp) + v(voutn))/2

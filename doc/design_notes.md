@@ -265,7 +265,7 @@ The following table gives the sinks before and after (`signoff sim` of block_out
 | ss_3v0_0c_bcs | 345 / 204 | 330 / 204 | 96.0 / 96.0 |
 | ff_3v6_70c_wcs | 100 / 254 | 401 / 227 | 84.4 / 88.0 |
 
-The folded nodes sit 0.16 to 0.17 V higher (1.07 V at tt, 1.14 V at ss_3v0_0c). The core's cascodes above them keep 775 mV against a Vdsat of 102 mV at ss_3v0_0c, and the core's input pair M1 moves by less than 0.4 mV (block_cfia_core at the five corners). The supply current at tt moves from 24.535 to 24.569 µA (idd bench), and the folded-node excursion at the chopper edges falls from 66.1 to 52.6 mV at tt (ripple bench without mismatch); why the excursion fell was not looked into. The noise bench's held operating point at ff_3v6_70c and 0 °C then stopped in its 1 ms transient, where the amplifier leaves its start-up latch about 50 µs in, with 0.5 µs steps, and converged with 0.2, 0.4 and 0.6 µs; the bench now takes 0.4 µs steps, which give the same figures where both converge.
+The folded nodes sit 0.16 to 0.17 V higher (1.07 V at tt, 1.14 V at ss_3v0_0c). The core's cascodes above them keep 775 mV against a Vdsat of 102 mV at ss_3v0_0c, and the core's input pair M1 moves by less than 0.4 mV (block_cfia_core at the five corners). The supply current at tt moves from 24.535 to 24.569 µA (idd bench), and the folded-node excursion at the chopper edges falls from 66.1 to 52.6 mV at tt (ripple bench without mismatch); why the excursion fell was not looked into. The noise bench's held operating point at ff_3v6_70c and 0 °C then stopped in its 1 ms transient, where the amplifier leaves its start-up latch about 50 µs in, with 0.5 µs steps, and converged with 0.2, 0.4 and 0.6 µs; the bench now takes 0.4 µs steps, which give the same figures where both converge. With the servo's input filter of note 22 added as well, the block_output_ota bench's operating point at ff_3v6_70c_wcs stopped in the same way with 0.5 µs steps, and that bench takes 0.4 µs steps too (`signoff sim` of block_output_ota, schematic, on d990255).
 
 ## 22 Oscillation of the servo at the end of its range
 
