@@ -58,7 +58,7 @@ The verdict was SIGNOFF OPEN for both configurations, exit 0: 15 of 16 items of 
 
 CI ran 50 transient benches of the whole circuit (ripple 16, cmrr 19, function 3, offset_tone 3, idd 3, startup 3, offset_range 3), and every one ran to its end and gave its figures. The folded-node excursion at the chopper edges is 37.5 to 74.3 mV over the corners (52.6 mV at tt, 52.2 to 56.2 mV over the ripple samples), above the 50 mV target of the plan's review except at ss_3v0_0c. The held .ac gives a high-pass corner of 0.554 Hz at tt, 0.503 Hz at ss_3v0_0c and 0.609 Hz at ff_3v6_70c, and a closed-loop pole of 1102, 1001 and 1178 Hz. The servo's in-band noise, 80.2 nV/√Hz at 10 Hz at tt input-referred, is about four times the plan's budget of 20 nV/√Hz (`doc/design_review.rst` section 3).
 
-The output OTA's change of design note 21, which keeps its folding sinks in saturation at every crossing, took CMRR without mismatch from 113.47 to 111.21 dB at tt and from 104.16 to 102.70 dB at ss_3v0_0c, and the worst mismatch sample from 110.56 to 109.23 dB, so the 110 dB stretch goal is now missed in two samples (CI of 636f680 against this run; the servo's input filter alone gave 113.54 dB at tt, `signoff sim` of the cmrr bench). Every row is still met. At ±300 mV of electrode offset the held points are met at every corner and crossing, but the chopped amplifier falls into an oscillation while its servo slews (`doc/design_review.rst` R44 and R51), and the common-mode step at +300 mV is not recorded; both stand on the pending list. Every open item is listed in `signoff/pending`, which CI prints; the verdict of this circuit is not a sign-off.
+The output OTA's change of design note 21, which keeps its folding sinks in saturation at every crossing, took CMRR without mismatch from 113.47 to 111.21 dB at tt and from 104.16 to 102.70 dB at ss_3v0_0c, and the worst mismatch sample from 110.56 to 109.23 dB, so the 110 dB stretch goal is now missed in two samples (CI of 636f680 against this run; the servo's input filter alone gave 113.54 dB at tt, `signoff sim` of the cmrr bench without mismatch on a copy of c115c42 with the filter, schematic). Every row is still met. At ±300 mV of electrode offset the held points are met at every corner and crossing, but the chopped amplifier falls into an oscillation while its servo slews (`doc/design_review.rst` R44 and R51), and the common-mode step at +300 mV is not recorded; both stand on the pending list. Every open item is listed in `signoff/pending`, which CI prints; the verdict of this circuit is not a sign-off.
 
 CI took 1847 s (30.8 minutes) on this machine, and one other ngspice run of the project's, outside CI, shared the machine for its first 22 minutes. That is above the 30-minute budget, and the benches' 13,576 s of run time are above the 12,100 s of the review's CI of 1b64cb0. This machine ran one cmrr run without mismatch in 277 s alone and 326 s on average in CI, against about 290 s per cmrr run in that review's CI, so the two machines are about as fast, and the comparison holds without scaling. Cheaper solver settings were tried and rejected because they move CMRR by several decibels (`doc/design_notes.md` section 20).
 
