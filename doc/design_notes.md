@@ -279,4 +279,4 @@ With the clock running the same state has a second way in, which the filter does
 
 ## 23 NaN from the servo's noise at the chopping frequency
 
-block_servo's held `.noise` gave NaN at 20 kHz at ss_3v0_0c_bcs, with every term of the output OTA's nmos XMNC1 NaN in the totals. The density itself was finite, 1.18·10⁻¹⁸ V²/Hz at the output in three points 0.1 Hz apart, but it jittered by about 1 % in its last digits. ngspice integrates each interval of a sweep as a power law, and over 0.1 Hz at 20 kHz that jitter gave an exponent of thousands, which overflowed to NaN (the bench's deck run by hand with the spectrum printed, schematic, circuits of c115c42). The bench now integrates a 200 Hz band round 20 kHz, as the noise bench does, and gives 24.3 nV/√Hz there and 27.8 nV/√Hz at tt, against 27.7 from the 0.2 Hz band (`doc/design_review.rst` section 3).
+block_servo's held `.noise` gave NaN at 20 kHz at ss_3v0_0c_bcs, with every term of the output OTA's nmos XMNC1 NaN in the totals. The density itself was finite, 1.18·10⁻¹⁸ V²/Hz at the output in three points 0.1 Hz apart, but it jittered by about 1 % in its last digits. ngspice integrates each interval of a sweep as a power law, and over 0.1 Hz at 20 kHz that jitter gave an exponent of thousands, which overflowed to NaN (the bench's deck run by hand with the spectrum printed, schematic, circuits of c115c42). The bench now integrates a 200 Hz band round 20 kHz, as the noise bench does, and gives 24.2 nV/√Hz there (24.3 after the changes of notes 21 and 22) and 27.8 nV/√Hz at tt, against 27.7 from the 0.2 Hz band (`doc/design_review.rst` section 3).
