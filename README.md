@@ -35,7 +35,7 @@ The top cell `jolt_lead` (`circuits/jolt_lead.spice`) has the following pins.
 
 ## 3 Results
 
-All figures below come from the schematic view (no layout is drawn yet), simulated with junction areas and estimated wire loads, in one run of `.ci/run` on a fresh clone of commit d990255 beside `../shared`, with an empty HOME, on this machine's 8 cores. The whole of CI took 1847 s, and its benches used 13,576 s of run time (`doc/design_notes.md` section 20). The following table gives each row of the specification, and the project's own rows, with its figure at the three corners; the limits are the specification's, or the project's where the row says so.
+All figures below come from the schematic view (no layout is drawn yet), simulated with junction areas and estimated wire loads, in one run of `.ci/run` on a fresh clone of commit d990255 beside `../shared`, with an empty HOME, on this machine's 8 cores. A second run on a fresh clone of 8bb1582, whose circuits and benches for CI are the same, gave the same least and greatest figure in every row, and the same CMRR without mismatch at each corner. The following table gives each row of the specification, and the project's own rows, with its figure at the three corners; the limits are the specification's, or the project's where the row says so.
 
 | Row | Limit | tt | ss_3v0_0c | ff_3v6_70c | State |
 |---|---|---|---|---|---|
@@ -60,7 +60,7 @@ CI ran 50 transient benches of the whole circuit (ripple 16, cmrr 19, function 3
 
 The output OTA's change of design note 21, which keeps its folding sinks in saturation at every crossing, took CMRR without mismatch from 113.47 to 111.21 dB at tt and from 104.16 to 102.70 dB at ss_3v0_0c, and the worst mismatch sample from 110.56 to 109.23 dB, so the 110 dB stretch goal is now missed in two samples (CI of 636f680 against this run; the servo's input filter alone gave 113.54 dB at tt, `signoff sim` of the cmrr bench without mismatch on a copy of c115c42 with the filter, schematic). Every row is still met. At ±300 mV of electrode offset the held points are met at every corner and crossing, but the chopped amplifier falls into an oscillation while its servo slews (`doc/design_review.rst` R44 and R51), and the common-mode step at +300 mV is not recorded; both stand on the pending list. Every open item is listed in `signoff/pending`, which CI prints; the verdict of this circuit is not a sign-off.
 
-CI took 1847 s (30.8 minutes) on this machine, and one other ngspice run of the project's, outside CI, shared the machine for its first 22 minutes. That is above the 30-minute budget, and the benches' 13,576 s of run time are above the 12,100 s of the review's CI of 1b64cb0. This machine ran one cmrr run without mismatch in 277 s alone and 326 s on average in CI, against about 290 s per cmrr run in that review's CI, so the two machines are about as fast, and the comparison holds without scaling. Cheaper solver settings were tried and rejected because they move CMRR by several decibels (`doc/design_notes.md` section 20).
+CI of 8bb1582 took 1601 s (26.7 minutes) on this machine, with nothing else running, and its benches used 11,684 s of run time, within the 30-minute budget and the 12,100 s of the review's CI of 1b64cb0. CI of d990255 took 1847 s and 13,576 s, while one other ngspice run of the project's, outside CI, shared the machine for its first 22 minutes. This machine ran one cmrr run without mismatch in 277 s alone and 270 s on average in CI of 8bb1582, against about 290 s per cmrr run in that review's CI, so the two machines are about as fast, and the comparison holds without scaling. The margin is small, and the drawn core of the next issue will add to it. Cheaper solver settings were tried and rejected because they move CMRR by several decibels (`doc/design_notes.md` section 20).
 
 ## 4 Transient benches
 
