@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/jolt_lead.toml
 CORNER  ?= tt
 
-.PHONY: function bench test unit signoff lock records cmrr-zero-step cmrr-300mv held-points crossings
+.PHONY: function bench test unit signoff lock records cmrr-zero-step cmrr-300mv overload-300mv held-points crossings
 
 # ----------------------------------------------------------------------------
 # Main job: the whole circuit at typical
@@ -43,11 +43,16 @@ signoff:
 # ----------------------------------------------------------------------------
 # Records outside CI
 # ----------------------------------------------------------------------------
-records: cmrr-zero-step cmrr-300mv held-points
+records: cmrr-zero-step cmrr-300mv overload-300mv held-points
 
 # the cmrr bench with no common-mode step: its two windows differ by drift alone
 cmrr-zero-step:
 	$(SIGNOFF) sim $(CONFIG) cmrr --corner $(CORNER) --samples 0 --at step=0
+
+# chopped starts at +-300 mV of electrode offset on 1 nF, one folder each
+overload-300mv:
+	$(SIGNOFF) sim $(CROSSINGS) overload --corner $(CORNER) --out build/overload/$(CORNER)/plus
+	$(SIGNOFF) sim $(CROSSINGS) overload --corner $(CORNER) --at offset=-0.3 --out build/overload/$(CORNER)/minus
 
 # the common-mode step on +300 mV of electrode offset, C_HP preset near
 # its point, since from zero the servo on 1 nF reaches it only after the
@@ -64,7 +69,7 @@ held-points:
 # ----------------------------------------------------------------------------
 CROSSINGS        := benches/blocks/crossings.toml
 CROSSING_BENCHES := block_bias block_phase_generator block_chopper block_output_ota block_cfia_core \
-                    block_servo startup offset_range
+                    block_servo follower_loop startup offset_range
 CROSSING_CORNERS := ss_3v0_0c ff_3v0_70c ss_3v0_0c_bcs ff_3v6_70c_wcs
 CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench)))
 

@@ -435,29 +435,31 @@ def _negative_loop(frequency, loop):
 
 
 def phase_margin(frequency, loop):
-    """Phase margin in degrees at the first fall of |T| through 1.
+    """Worst phase margin in degrees over every crossing of |T| through 1.
 
-    The margin is the phase's distance from -180 degrees, which is defined
-    modulo 360: a sharp pole-zero pair below the crossover can turn the
-    unwrapped phase by a whole turn, so the result is taken into
-    (-180, 180].
+    A loop whose gain flattens above its first crossover can cross unity
+    again at a higher frequency, so every crossing, rising or falling, is
+    read, and at least one must fall. The margin is the phase's distance
+    from -180 degrees, which is defined modulo 360: a sharp pole-zero pair
+    below the crossover can turn the unwrapped phase by a whole turn, so
+    each margin is taken into (-180, 180].
     """
     frequency, loop = _negative_loop(frequency, loop)
     magnitude = np.abs(loop)
-    falls = np.flatnonzero((magnitude[:-1] >= 1.0) & (magnitude[1:] < 1.0))
-    if len(falls) == 0:
+    above = magnitude >= 1.0
+    if not np.any(above[:-1] & ~above[1:]):
         raise MeasureError("|T| never falls through 1")
-    index = int(falls[0])
-
-    # interpolate in log frequency
-    log_magnitude = np.log(magnitude[index:index + 2])
-    fraction = log_magnitude[0] / (log_magnitude[0] - log_magnitude[1])
+    crossings = np.flatnonzero(above[:-1] != above[1:])
     phase = np.unwrap(np.angle(loop))
-    crossing = phase[index] + fraction * (phase[index + 1] - phase[index])
-    margin = 180.0 + math.degrees(crossing)
-    margin = 180.0 - (180.0 - margin) % 360.0
-    return float(_finite(margin, "phase margin"))
-
+    margins = []
+    for index in crossings:
+        # interpolate in log frequency
+        log_magnitude = np.log(magnitude[index:index + 2])
+        fraction = log_magnitude[0] / (log_magnitude[0] - log_magnitude[1])
+        crossing = phase[index] + fraction * (phase[index + 1] - phase[index])
+        margin = 180.0 + math.degrees(crossing)
+        margins.append(180.0 - (180.0 - margin) % 360.0)
+    return float(_finite(min(margins), "phase margin"))
 
 
 # A negative loop whose |T| stays below one cannot reach -1 at any phase, so

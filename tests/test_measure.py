@@ -496,15 +496,24 @@ def test_tian_two_pole_margin(tmp_path):
     assert_fails(missing, "missing file")
 
 
+def log_crossing_margin(magnitude, phases):
+    """Margin at a crossing between two points, interpolated in log |T|."""
+    fraction = math.log(magnitude[0]) / (math.log(magnitude[0]) - math.log(magnitude[1]))
+    return 180 + phases[0] + fraction * (phases[1] - phases[0])
+
+
 @pytest.mark.parametrize("magnitude, phases, expected", [
-    ([10, 2, 0.5, 3, 0.2], [-10, -60, -100, -120, -170], 100.0),
+    # three crossings, the last the worst: 100, 72.3 and 39.7 degrees
+    ([10, 2, 0.5, 3, 0.2], [-10, -60, -100, -120, -170],
+     log_crossing_margin([3, 0.2], [-120, -170])),
+    # the same crossings, the first the worst: 30, 37.1 and 96.2 degrees
     ([10, 2, 0.5, 3, 0.2], [-10, -130, -170, -100, -60], 30.0),
     ([10, 5, 2, 0.5, 0.2], [-10, -90, -150, -250, -260], -20.0),
     # a whole turn below the crossover: 437.5 unwrapped is 77.5
     ([10, 5, 2, 0.5, 0.2], [0, 120, 240, 275, 280], 77.5),
     ([10, 5, 2, 0.5, 0.2], [0, -120, -240, -275, -280], -77.5),
 ])
-def test_margin_at_first_crossing(magnitude, phases, expected):
+def test_margin_at_every_crossing(magnitude, phases, expected):
     frequency = np.array([1.0, 10.0, 100.0, 1e3, 1e4])
     loop = np.array(magnitude) * np.exp(1j * np.radians(phases))
     assert measure.phase_margin(frequency, loop) == pytest.approx(expected, abs=1e-9)

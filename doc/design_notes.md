@@ -280,3 +280,24 @@ With the clock running the same state has a second way in, which the filter does
 ## 23 NaN from the servo's noise at the chopping frequency
 
 block_servo's held `.noise` gave NaN at 20 kHz at ss_3v0_0c_bcs, with every term of the output OTA's nmos XMNC1 NaN in the totals. The density itself was finite, 1.18·10⁻¹⁸ V²/Hz at the output in three points 0.1 Hz apart, but it jittered by about 1 % in its last digits. ngspice integrates each interval of a sweep as a power law, and over 0.1 Hz at 20 kHz that jitter gave an exponent of thousands, which overflowed to NaN (the bench's deck run by hand with the spectrum printed, schematic, circuits of c115c42). The bench now integrates a 200 Hz band round 20 kHz, as the noise bench does, and gives 24.2 nV/√Hz there (24.3 after the changes of notes 21 and 22) and 27.8 nV/√Hz at tt, against 27.7 from the 0.2 Hz band (`doc/design_review.rst` section 3).
+
+## 24 Follower loops with the output carrying current
+
+The oscillation of entry 22 had a second way in with the clock running, which the integrator's input filter did not close. The fastest case that shows it holds C_HP still on 1 µF, preset to 0.3 V at +300 mV of electrode offset, so that follower P sources 1.1 µA and the output stays saturated: the chopped run (startup deck with the offset and the preset, scratch copy, tt, schematic) was quiet until 0.59 ms, when follower P's output began to swing from 1.70 to 2.12 V at about 220 kHz with its pin still at 1.80 V. The swing grew from small amplitude, so it was a small-signal instability and not a large-signal state. It reached the core through the copies, and at 0.72 ms the degeneration midpoint had fallen to 0.38 V and the run stopped. The same case with the injection made common-mode neutral (each follower's currents copied into both outputs with opposite signs through mirrors, scratch netlist) kept the midpoint above 1.98 V but left the follower's oscillation as it was, so the follower was the cause.
+
+The stability bench reads the follower loops at zero offset only, where they had 95° of margin. With current in the output stage its gm rises up to 37 times, and above the Miller zero (5.7 kHz) the 28 pF and 1 MΩ branch acts as a 1 MΩ resistor from the output to the pmos gate. The loop gain then flattens at about gm of the input pair times 1 MΩ, 9 to 13 dB, and crosses unity a second time between 0.3 and 1.1 MHz with the phase 30° to 70° past −180°. The stability measure read only the first crossing, so it would not have seen this even at the right operating point; it now reads every crossing of unity, rising or falling, and gives the worst.
+
+A bench of the servo leaf with its bias cell (`benches/follower_loop.sp`) holds the C_HP pins with ideal sources at VREF ± v/2, with v from −1 to +1 V, which puts 0 to 3.75 µA of either sign through follower P, and breaks its loop between its output and its feedback input. With the pins ideal, the integrator's CMFB loop is open, and the bench fixes its loads' gate; before that, ngspice failed to find half of the operating points and went on with the last iterate, which looked like a latch with both followers near 2.7 V. The bench now checks that both followers sit on their pins and stops otherwise. The following table gives the worst margin over the nine levels and six corners (tt, ss_3v0_0c, ff_3v6_70c and the three crossings) for the variants tried, at idle and with current (`signoff sim` of the bench on scratch copies of the servo, schematic).
+
+| Follower compensation | Idle, worst to best (°) | With current, worst to best (°) |
+|---|---|---|
+| 28 pF and 1 MΩ (before) | 92.3 to 97.8 | −69.4 to 94.8 |
+| 28 pF into the load's cascode node, no resistor | 78.4 to 79.8 | −79.3 to 86.4 |
+| 28 pF and 300 kΩ | 27.9 to 79.6 | −45.9 to 93.1 |
+| 28 pF and 200 kΩ | −1.9 to 75.2 | −19.2 to 82.9 |
+| 28 pF and 150 kΩ | −10.7 to 68.9 | 64.9 to 78.0 |
+| 28 pF and 1 MΩ, 3 pF direct | 17.4 to 90.2 | −9.4 to 121.9 |
+| 28 pF and 300 kΩ, 3 pF direct | 25.6 to 78.2 | 70.2 to 87.4 |
+| 28 pF and 500 kΩ, 3 pF direct (the circuit) | 76.0 to 83.6 | 78.5 to 104.5 |
+
+A smaller zero resistor lowers the plateau but, below 1/gm of the idle output stage (about 335 kΩ at 0.1 µA), puts the zero in the right half-plane at idle. A capacitor directly from the output to the pmos gate rolls the plateau off above about 100 kHz, and its own right-half-plane zero lies above 150 kHz at idle, so with it the zero resistor can stay at 500 kΩ. Each follower now has 28 pF and 500 kΩ in series and 3 pF beside them, and every level at every corner has a single crossing between 4 and 11 kHz. The project row `follower_margin` reads the bench at the three sign-off corners, and a planted fault that leaves follower P's resistor at its old length is caught by it.
