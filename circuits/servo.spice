@@ -156,8 +156,8 @@ XMFOLP_OUT_N       FOLLOWP    GATENP     VSS        VSS  sg13_hv_nmos  w=8u     
 * crossed unity again near 0.5 MHz. The direct capacitor rolls it off, and
 * the zero resistor stays above 1/gm of the idle output stage.
 XCFOLP_MILLER      FOLLOWP    ZEROP      cap_cmim w=137u l=137u ; Miller, keeps the loop below 20 kHz
-XRFOLP_ZERO        ZEROP      GATEPP     VSS  rppd w=0.5u l=965u b=0 ; 500 kohm, above 1/gm at idle
-XCFOLP_DIRECT      FOLLOWP    GATEPP     cap_cmim w=44.7u l=44.7u ; 3 pF, rolls off the plateau
+XRFOLP_ZERO        ZEROP      GATEPP     VSS  rppd w=0.5u l=1351u b=0 ; 700 kohm, above 1/gm at idle
+XCFOLP_DIRECT      FOLLOWP    GATEPP     cap_cmim w=57.7u l=57.7u ; 5 pF, rolls off the plateau
 * The floating pair is a few megohms at its 10 nA; this capacitor ties
 * the nmos gate to the pmos gate above the loop's crossover.
 XCFOLP_GATES       GATEPP     GATENP     cap_cmim w=12u l=12u ; bypasses the floating pair
@@ -200,8 +200,8 @@ XMFOLN_OUT_N       FOLLOWN    GATENN     VSS        VSS  sg13_hv_nmos  w=8u     
 
 * compensation
 XCFOLN_MILLER      FOLLOWN    ZERON      cap_cmim w=137u l=137u
-XRFOLN_ZERO        ZERON      GATEPN     VSS  rppd w=0.5u l=965u b=0
-XCFOLN_DIRECT      FOLLOWN    GATEPN     cap_cmim w=44.7u l=44.7u
+XRFOLN_ZERO        ZERON      GATEPN     VSS  rppd w=0.5u l=1351u b=0
+XCFOLN_DIRECT      FOLLOWN    GATEPN     cap_cmim w=57.7u l=57.7u
 XCFOLN_GATES       GATEPN     GATENN     cap_cmim w=12u l=12u
 
 * output copies

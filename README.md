@@ -58,7 +58,7 @@ The verdict was SIGNOFF OPEN for both configurations, exit 0: 15 of 16 items of 
 
 CI ran 50 transient benches of the whole circuit (ripple 16, cmrr 19, function 3, offset_tone 3, idd 3, startup 3, offset_range 3), and every one ran to its end and gave its figures. The folded-node excursion at the chopper edges is 37.5 to 74.3 mV over the corners (52.6 mV at tt, 52.2 to 56.2 mV over the ripple samples), above the 50 mV target of the plan's review except at ss_3v0_0c. The held .ac gives a high-pass corner of 0.554 Hz at tt, 0.503 Hz at ss_3v0_0c and 0.609 Hz at ff_3v6_70c, and a closed-loop pole of 1102, 1001 and 1178 Hz. The servo's in-band noise, 80.2 nV/√Hz at 10 Hz at tt input-referred, is about four times the plan's budget of 20 nV/√Hz (`doc/design_review.rst` section 3).
 
-The output OTA's change of design note 21, which keeps its folding sinks in saturation at every crossing, took CMRR without mismatch from 113.47 to 111.21 dB at tt and from 104.16 to 102.70 dB at ss_3v0_0c, and the worst mismatch sample from 110.56 to 109.23 dB, so the 110 dB stretch goal is now missed in two samples (CI of 636f680 against this run; the servo's input filter alone gave 113.54 dB at tt, `signoff sim` of the cmrr bench without mismatch on a copy of c115c42 with the filter, schematic). Every row is still met. At ±300 mV of electrode offset the held points are met at every corner and crossing, but the chopped amplifier falls into an oscillation while its servo slews (`doc/design_review.rst` R44 and R51), and the common-mode step at +300 mV is not recorded; both stand on the pending list. Every open item is listed in `signoff/pending`, which CI prints; the verdict of this circuit is not a sign-off.
+The output OTA's change of design note 21, which keeps its folding sinks in saturation at every crossing, took CMRR without mismatch from 113.47 to 111.21 dB at tt and from 104.16 to 102.70 dB at ss_3v0_0c, and the worst mismatch sample from 110.56 to 109.23 dB, so the 110 dB stretch goal is now missed in two samples (CI of 636f680 against this run; the servo's input filter alone gave 113.54 dB at tt, `signoff sim` of the cmrr bench without mismatch on a copy of c115c42 with the filter, schematic). Every row is still met. At ±300 mV of electrode offset the chopped amplifier used to fall into an oscillation while its servo slewed. Its cause was the servo's followers, whose loops crossed unity a second time near 0.5 MHz once their output carried current; their compensation was changed (`doc/design_notes.md` section 24, `doc/design_review.rst` R55), and the project row `follower_margin` now reads their loops across the output range. The chopped start from C_HP at zero on 1 nF now reaches its point at ±300 mV at tt, ss_3v0_0c, ss_3v0_0c_bcs and ff_3v6_70c_wcs, within 5.04 mV, with the core's degeneration midpoint never below 1.97 V (`make overload-300mv`, schematic), and the common-mode step at +300 mV gives 110.78 dB and an answer of 3.93 µV at the input at tt (`make cmrr-300mv`, schematic). The followers' gain margin is 1.7 dB on their loop bench and 3.7 dB at idle in the whole circuit, which stands on the pending list as `follower_gain_margin`. Every open item is listed in `signoff/pending`, which CI prints; the verdict of this circuit is not a sign-off.
 
 CI of 8bb1582 took 1601 s (26.7 minutes) on this machine, with nothing else running, and its benches used 11,684 s of run time, within the 30-minute budget and the 12,100 s of the review's CI of 1b64cb0. CI of d990255 took 1847 s and 13,576 s, while one other ngspice run of the project's, outside CI, shared the machine for its first 22 minutes. This machine ran one cmrr run without mismatch in 277 s alone and 270 s on average in CI of 8bb1582, against about 290 s per cmrr run in that review's CI, so the two machines are about as fast, and the comparison holds without scaling. The margin is small, and the drawn core of the next issue will add to it. Cheaper solver settings were tried and rejected because they move CMRR by several decibels (`doc/design_notes.md` section 20).
 
@@ -101,7 +101,7 @@ The tests, the measurement scripts' unit tests and then `signoff run` on each co
 
     make test
 
-One bench at one corner is `make bench BENCH=ripple CORNER=ss_3v0_0c`. The block benches in `benches/blocks/` print the figures of each leaf in its real load, for example `make bench BENCH=block_chopper`, and `make bench` takes them, with `held_points`, from `benches/blocks/crossings.toml`, outside CI. No row reads them. `make crossings` runs the block benches, the start-up and the servo range at the crossed corners that file declares, one folder per run under `build/crossings/`. The other records kept outside CI are `make cmrr-zero-step`, `make cmrr-300mv` (the common-mode step on +300 mV of electrode offset, which does not yet finish, `doc/design_review.rst` section 5) and `make held-points`.
+One bench at one corner is `make bench BENCH=ripple CORNER=ss_3v0_0c`. The block benches in `benches/blocks/` print the figures of each leaf in its real load, for example `make bench BENCH=block_chopper`, and `make bench` takes them, with `held_points`, from `benches/blocks/crossings.toml`, outside CI. No row reads them. `make crossings` runs the block benches, the followers' loop bench, the start-up and the servo range at the crossed corners that file declares, one folder per run under `build/crossings/`. The other records kept outside CI are `make cmrr-zero-step`, `make cmrr-300mv` (the common-mode step on +300 mV of electrode offset, `doc/design_review.rst` section 5), `make overload-300mv` (chopped starts from C_HP at zero on 1 nF at ±300 mV, in `build/overload/CORNER/`) and `make held-points`.
 
 ## 6 Files
 
@@ -111,5 +111,5 @@ One bench at one corner is `make bench BENCH=ripple CORNER=ss_3v0_0c`. The block
 | `benches/` | ngspice decks, their shared fixture and scripts, and the Python measurements |
 | `benches/blocks/` | one bench per leaf and the configuration of the crossed corners |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurements, their cases, and the planted fault |
+| `tests/` | unit tests of the measurements, their cases, and the planted faults |
 | `doc/` | the design review and the design notes |

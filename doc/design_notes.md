@@ -287,7 +287,7 @@ The oscillation of entry 22 had a second way in with the clock running, which th
 
 The stability bench reads the follower loops at zero offset only, where they had 95° of margin. With current in the output stage its gm rises up to 37 times, and above the Miller zero (5.7 kHz) the 28 pF and 1 MΩ branch acts as a 1 MΩ resistor from the output to the pmos gate. The loop gain then flattens at about gm of the input pair times 1 MΩ, 9 to 13 dB, and crosses unity a second time between 0.3 and 1.1 MHz with the phase 30° to 70° past −180°. The stability measure read only the first crossing, so it would not have seen this even at the right operating point; it now reads every crossing of unity, rising or falling, and gives the worst.
 
-A bench of the servo leaf with its bias cell (`benches/follower_loop.sp`) holds the C_HP pins with ideal sources at VREF ± v/2, with v from −1 to +1 V, which puts 0 to 3.75 µA of either sign through follower P, and breaks its loop between its output and its feedback input. With the pins ideal, the integrator's CMFB loop is open, and the bench fixes its loads' gate; before that, ngspice failed to find half of the operating points and went on with the last iterate, which looked like a latch with both followers near 2.7 V. The bench now checks that both followers sit on their pins and stops otherwise. The following table gives the worst margin over the nine levels and six corners (tt, ss_3v0_0c, ff_3v6_70c and the three crossings) for the variants tried, at idle and with current (`signoff sim` of the bench on scratch copies of the servo, schematic).
+A bench of the servo leaf with its bias cell (`benches/follower_loop.sp`) holds the C_HP pins with ideal sources at VREF ± v/2, with v from −1 to +1 V, which puts 0 to 3.75 µA of either sign through follower P, and breaks its loop between its output and its feedback input. With the pins ideal, the integrator's CMFB loop is open, and the bench fixes its loads' gate; before that, ngspice failed to find half of the operating points and went on with the last iterate, which looked like a latch with both followers near 2.7 V. The bench now checks that both followers sit on their pins and stops otherwise. The following table gives the worst margin over the nine levels and six corners (tt, ss_3v0_0c, ff_3v6_70c and the three crossings, each with its passives as in the configurations) for the variants tried, at idle and with current (`signoff sim` of the bench on scratch copies of the servo, schematic).
 
 | Follower compensation | Idle, worst to best (°) | With current, worst to best (°) |
 |---|---|---|
@@ -298,6 +298,28 @@ A bench of the servo leaf with its bias cell (`benches/follower_loop.sp`) holds 
 | 28 pF and 150 kΩ | −10.7 to 68.9 | 64.9 to 78.0 |
 | 28 pF and 1 MΩ, 3 pF direct | 17.4 to 90.2 | −9.4 to 121.9 |
 | 28 pF and 300 kΩ, 3 pF direct | 25.6 to 78.2 | 70.2 to 87.4 |
-| 28 pF and 500 kΩ, 3 pF direct (the circuit) | 76.0 to 83.6 | 78.5 to 104.5 |
+| 28 pF and 500 kΩ, 3 pF direct (CI of 259e980) | 76.0 to 83.6 | 78.5 to 104.5 |
+| 28 pF and 700 kΩ, 5 pF direct (the circuit) | 79.3 to 84.6 | 83.3 to 112.2 |
 
-A smaller zero resistor lowers the plateau but, below 1/gm of the idle output stage (about 335 kΩ at 0.1 µA), puts the zero in the right half-plane at idle. A capacitor directly from the output to the pmos gate rolls the plateau off above about 100 kHz, and its own right-half-plane zero lies above 150 kHz at idle, so with it the zero resistor can stay at 500 kΩ. Each follower now has 28 pF and 500 kΩ in series and 3 pF beside them, and every level at every corner has a single crossing between 4 and 11 kHz. The project row `follower_margin` reads the bench at the three sign-off corners, and a planted fault that leaves follower P's resistor at its old length is caught by it.
+A smaller zero resistor lowers the plateau but, below 1/gm of the idle output stage (about 335 kΩ at 0.1 µA), puts the zero in the right half-plane at idle. A capacitor directly from the output to the pmos gate rolls the plateau off above about 100 kHz, and its own right-half-plane zero, at about (gm − 1/R_z)/C, lies near 50 kHz at idle, where the loop gain is about −14 dB at tt, so with it the zero resistor can stay above that. The first version, 500 kΩ and 3 pF, met the bench everywhere but gave the followers 45.2° at ff_3v6_70c in CI's stability bench at zero offset (CI of 259e980), where the loop hovered at unity from 5 to 11 kHz: with the pins held by ideal sources the leaf does not see the pins' common mode, which in the circuit is held only by the integrator's CMFB and couples into each follower through its input devices' large gate capacitance. The stability deck cut down to follower P at zero offset (scratch copies, schematic, six corners) then chose between the variants that met the leaf bench; the following table gives its phase margin and gain margin, the gain margin read where the phase passes −180° above 100 Hz.
+
+| Follower compensation | Phase margin at idle, whole circuit (°) | Gain margin at idle, whole circuit (dB) |
+|---|---|---|
+| 28 pF and 1 MΩ (before) | 93.6 to 97.9 | 10.7 to 16.1 |
+| 28 pF and 500 kΩ, 3 pF direct | 45.2 to 80.5 | 3.6 to 5.7 |
+| 28 pF and 600 kΩ, 5 pF direct | 77.6 to 84.8 | 3.2 to 5.0 |
+| 28 pF and 700 kΩ, 4 pF direct | 81.2 to 86.1 | 3.7 to 6.0 |
+| 28 pF and 700 kΩ, 5 pF direct (the circuit) | 79.9 to 85.6 | 3.7 to 5.1 |
+
+With 700 kΩ, 3 pF left the leaf's loop at full sinking current with 5.7° at ss_3v0_0c, and 4 pF met the bench with the same 1.7 dB of gain margin as 5 pF, so the circuit takes 5 pF, one step further from the failing value. Each follower now has 28 pF and 700 kΩ in series and 5 pF beside them, and every level at every corner of the leaf bench has a single crossing between 4 and 11 kHz. The project row `follower_margin` reads the bench at the three sign-off corners, and a planted fault that leaves follower P's resistor at its old length is caught by it.
+
+The whole circuit confirms it. The overload bench (`benches/overload.sp`) starts the chopped amplifier from C_HP at zero on 1 nF at ±300 mV, so that the servo slews through every point of its range with the clock running, and prints the degeneration midpoint's lowest value. The following table gives `make overload-300mv` at four corners (schematic, the circuit); each run took about 6 minutes, where the run before the change at tt had taken 24 minutes in the oscillation. The first version of the change gave the same figures within 0.05 mV and 1 mV of midpoint.
+
+| Corner | Output at 8 ms, +300 / −300 mV (mV) | C_HP at 8 ms (mV) | Lowest midpoint (V) |
+|---|---|---|---|
+| tt | +0.64 / −0.64 | ±991.2 | 2.037 |
+| ss_3v0_0c | +2.39 / −2.39 | ±987.1 | 1.971 |
+| ss_3v0_0c_bcs | +0.77 / −0.77 | ±995.1 | 1.984 |
+| ff_3v6_70c_wcs | +5.04 / −5.04 | ±998.4 | 2.080 |
+
+The gain margin is still small. On the leaf bench at full sinking current and at idle the loop comes within 1.7 dB of unity where its phase passes −180° (ss_3v0_0c_bcs, near 20 kHz, and ss_3v0_0c, near 84 kHz), and the whole circuit at idle keeps 3.7 to 5.1 dB, against 10.7 to 16.1 dB before the change. A larger direct capacitor (5, 8 and 12 pF with 500 kΩ, 700 kΩ or 1 MΩ), a larger bypass between the output gates (24 and 36 µm square) and a larger Miller capacitor (164 µm square) each left the leaf's gain margin between 0.1 and 2.1 dB or lowered the phase margin, so it stands on the pending list as `follower_gain_margin`.
