@@ -17,14 +17,16 @@ VZERO     VINNS   CM      0
 .control
 * Held operating points come from a 1 ms transient, because Newton's method
 * alone falls into the state with both outputs high. The transient start
-* must begin from zero, so every analysis follows a reset.
+* must begin from zero, so every analysis follows a reset. Its 0.4 us
+* steps, as in the noise bench: with 0.5 us the planted divider fault's
+* operating point at ff_3v6_70c stopped on "timestep too small".
 foreach phase 1 2
   if $phase = 2
     alterparam clock_low = 0
     alterparam clock_high = 0
   end
   reset
-  optran 0 0 0 0.5u 1m 0
+  optran 0 0 0 0.4u 1m 0
   op
   let output_cm = (v(voutp) + v(voutn))/2 - v(vref)
   let output_dm = v(voutp) - v(voutn)
@@ -33,7 +35,7 @@ foreach phase 1 2
     quit 1
   end
   reset
-  optran 0 0 0 0.5u 1m 0
+  optran 0 0 0 0.4u 1m 0
   ac lin 3 90 110
   let gain = vdb(voutp, voutn)
   meas ac gain_at_100 find gain at=100

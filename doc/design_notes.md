@@ -323,3 +323,7 @@ The whole circuit confirms it. The overload bench (`benches/overload.sp`) starts
 | ff_3v6_70c_wcs | +5.04 / −5.04 | ±998.4 | 2.080 |
 
 The gain margin is still small. On the leaf bench at full sinking current and at idle the loop comes within 1.7 dB of unity where its phase passes −180° (ss_3v0_0c_bcs, near 20 kHz, and ss_3v0_0c, near 84 kHz), and the whole circuit at idle keeps 3.7 to 5.1 dB, against 10.7 to 16.1 dB before the change. A larger direct capacitor (5, 8 and 12 pF with 500 kΩ, 700 kΩ or 1 MΩ), a larger bypass between the output gates (24 and 36 µm square) and a larger Miller capacitor (164 µm square) each left the leaf's gain margin between 0.1 and 2.1 dB or lowered the phase margin, so it stands on the pending list as `follower_gain_margin`.
+
+## 25 The planted fault's operating point in the ac bench
+
+With the followers' compensation of entry 24, the planted divider fault's ac run at ff_3v6_70c stopped in its transient operating point with "timestep too small", so the fault was not judged and CI failed (CI of dbc9d89), while the same bench without the fault gave its figure at every corner. With 0.4 µs steps in place of 0.5 µs, as the noise bench already takes them (entry 21), the fault's run gives 39.29 dB and misses the gain row as intended, and the bench without the fault gives 39.95, 39.95 and 39.93 dB at the three corners, as before (`signoff sim` of the ac bench on copies of the working tree, schematic).
