@@ -35,32 +35,33 @@ The top cell `jolt_lead` (`circuits/jolt_lead.spice`) has the following pins.
 
 ## 3 Results
 
-All figures below come from the schematic view (no layout is drawn yet), simulated with junction areas and estimated wire loads, in one run of `.ci/run` on a fresh clone of commit d990255 beside `../shared`, with an empty HOME, on this machine's 8 cores. A second run on a fresh clone of 8bb1582, whose circuits and benches for CI are the same, gave the same least and greatest figure in every row, and the same CMRR without mismatch at each corner. The following table gives each row of the specification, and the project's own rows, with its figure at the three corners; the limits are the specification's, or the project's where the row says so.
+All figures below come from the schematic view (no layout is drawn yet), simulated with junction areas and estimated wire loads, in one run of `.ci/run` on a fresh clone of commit a33266d beside `../shared`, with an empty HOME, on this machine's 8 cores. The following table gives each row of the specification, and the project's own rows, with its figure at the three corners; the limits are the specification's, or the project's where the row says so.
 
 | Row | Limit | tt | ss_3v0_0c | ff_3v6_70c | State |
 |---|---|---|---|---|---|
 | Gain at 100 Hz, held phases (dB) | 39.7 to 40.3 | 39.95 | 39.95 | 39.93 | met |
-| Input noise at 20 kHz, 0 / 70 °C (nV/√Hz), an estimate from .noise | at most 90 | 70.6 / 80.8 | 74.0 / 84.4 | 67.1 / 77.2 | met; stretch (70) missed at 70 °C and at ss_3v0_0c, 0 °C |
-| Ripple at 20 kHz, `ripple_mvpp`, 16 mismatch samples (mVpp) | at most 100 | 1.44 to 19.85 | mismatch runs at tt only | | met |
-| Ripple waveform, `ripple_pp_mv`, 16 mismatch samples (mV), project row `ripple_pp` | at most 100 | 2.14 to 28.30 | mismatch runs at tt only | | met |
-| CMRR, 16 mismatch samples (dB) | at least 100 | 109.23 to 136.01 | mismatch runs at tt only | | met; stretch (110) missed in 2 samples |
-| CMRR without mismatch (dB) | at least 100 | 111.21 | 102.70 | 112.39 | met |
-| `drift_uv`, 16 samples / without mismatch (µV), project rows | ±0.1 | −0.0237 to −0.0102 / −0.0206 | −0.0260 without mismatch | −0.0109 without mismatch | met |
+| Input noise at 20 kHz, 0 / 70 °C (nV/√Hz), an estimate from .noise | at most 90 | 68.8 / 79.5 | 72.0 / 82.9 | 65.7 / 76.2 | met; stretch (70) missed at 70 °C and at ss_3v0_0c, 0 °C |
+| Ripple at 20 kHz, `ripple_mvpp`, 16 mismatch samples (mVpp) | at most 100 | 1.44 to 19.84 | mismatch runs at tt only | | met |
+| Ripple waveform, `ripple_pp_mv`, 16 mismatch samples (mV), project row `ripple_pp` | at most 100 | 2.13 to 28.30 | mismatch runs at tt only | | met |
+| CMRR, 16 mismatch samples (dB) | at least 100 | 110.45 to 134.27 | mismatch runs at tt only | | met; stretch (110) met in all 16 samples |
+| CMRR without mismatch (dB) | at least 100 | 111.21 | 102.71 | 112.38 | met |
+| `drift_uv`, 16 samples / without mismatch (µV), project rows | ±0.1 | −0.0240 to −0.0115 / −0.0207 | −0.0246 without mismatch | −0.0112 without mismatch | met |
 | Gain shift at +50 / −50 mV offset (dB) | ±0.5 | −0.030 / −0.030 | −0.024 / −0.024 | −0.049 / −0.049 | met |
 | Supply current at 3.3 V, 27 °C, +50 mV offset (µA) | at most 26 | 24.57 | 24.30 | 24.90 | met |
 | Whole-circuit gain, 2 mVpp 100 Hz tone (dB) | 39.5 to 40.5 | 39.95 | 39.95 | 39.93 | met |
-| Smallest phase margin of all loops (deg) | at least 45 | 64.9 | 67.6 | 61.4 | met |
-| Servo start-up from a 10 µs supply ramp (ms) | at most 2 | 0.51 | 0.51 | 0.51 | met |
+| Smallest phase margin of all loops (deg) | at least 45 | 63.8 | 66.9 | 59.8 | met |
+| Servo start-up from a 10 µs supply ramp (ms) | at most 2 | 0.54 | 0.54 | 0.54 | met |
 | Output at ±300 mV of electrode offset, held (mV), project row `offset_range` | ±50 | ±0.70 | ±0.76 | ±1.91 | met |
+| Servo followers' phase margin over their output range (deg), project row `follower_margin` | at least 45 | 80.4 | 79.3 | 83.6 | met |
 | Model against transistors at 100 Hz (dB) | ±0.2 | | | | model not built |
 
-The verdict was SIGNOFF OPEN for both configurations, exit 0: 15 of 16 items of `jolt_lead` and the planted fault passed, and the model's row stands on the pending list. The phase margins per loop are, at tt, ss_3v0_0c and ff_3v6_70c: current-feedback loop 91.1°, 91.2° and 90.9°; output common mode 110.7°, 99.2° and 123.1°; output CMFB 110.5°, 99.2° and 123.3°; tap common mode below unity at all three; servo 90.0°; followers 95.4°, 97.9° and 94.3°; integrator CMFB 64.9°, 67.6° and 61.4°.
+The verdict was SIGNOFF OPEN for both configurations, exit 0: 16 of 17 items of `jolt_lead` and both planted faults passed, and the model's row stands on the pending list. The phase margins per loop, each the worst over every crossing of unity, are, at tt, ss_3v0_0c and ff_3v6_70c: current-feedback loop 91.0°, 91.2° and 90.9°; output common mode 110.7°, 99.2° and 123.1°; output CMFB 110.5°, 99.2° and 123.3°; tap common mode below unity at all three; servo 90.0°; followers 81.3°, 79.9° and 85.5°; integrator CMFB 63.8°, 66.9° and 59.8°.
 
 CI ran 50 transient benches of the whole circuit (ripple 16, cmrr 19, function 3, offset_tone 3, idd 3, startup 3, offset_range 3), and every one ran to its end and gave its figures. The folded-node excursion at the chopper edges is 37.5 to 74.3 mV over the corners (52.6 mV at tt, 52.2 to 56.2 mV over the ripple samples), above the 50 mV target of the plan's review except at ss_3v0_0c. The held .ac gives a high-pass corner of 0.554 Hz at tt, 0.503 Hz at ss_3v0_0c and 0.609 Hz at ff_3v6_70c, and a closed-loop pole of 1102, 1001 and 1178 Hz. The servo's in-band noise, 80.2 nV/√Hz at 10 Hz at tt input-referred, is about four times the plan's budget of 20 nV/√Hz (`doc/design_review.rst` section 3).
 
-The output OTA's change of design note 21, which keeps its folding sinks in saturation at every crossing, took CMRR without mismatch from 113.47 to 111.21 dB at tt and from 104.16 to 102.70 dB at ss_3v0_0c, and the worst mismatch sample from 110.56 to 109.23 dB, so the 110 dB stretch goal is now missed in two samples (CI of 636f680 against this run; the servo's input filter alone gave 113.54 dB at tt, `signoff sim` of the cmrr bench without mismatch on a copy of c115c42 with the filter, schematic). Every row is still met. At ±300 mV of electrode offset the chopped amplifier used to fall into an oscillation while its servo slewed. Its cause was the servo's followers, whose loops crossed unity a second time near 0.5 MHz once their output carried current; their compensation was changed (`doc/design_notes.md` section 24, `doc/design_review.rst` R55), and the project row `follower_margin` now reads their loops across the output range. The chopped start from C_HP at zero on 1 nF now reaches its point at ±300 mV at tt, ss_3v0_0c, ss_3v0_0c_bcs and ff_3v6_70c_wcs, within 5.04 mV, with the core's degeneration midpoint never below 1.97 V (`make overload-300mv`, schematic), and the common-mode step at +300 mV gives 110.78 dB and an answer of 3.93 µV at the input at tt (`make cmrr-300mv`, schematic). The followers' gain margin is 1.7 dB on their loop bench and 3.7 dB at idle in the whole circuit, which stands on the pending list as `follower_gain_margin`. Every open item is listed in `signoff/pending`, which CI prints; the verdict of this circuit is not a sign-off.
+The output OTA's change of design note 21, which keeps its folding sinks in saturation at every crossing, took CMRR without mismatch from 113.47 to 111.21 dB at tt and from 104.16 to 102.70 dB at ss_3v0_0c (CI of 636f680 and of d990255); the worst mismatch sample, 109.23 dB after that change, is 110.45 dB with the followers' compensation of design note 24, so the 110 dB stretch goal is met in all 16 samples. Every row is still met. At ±300 mV of electrode offset the chopped amplifier used to fall into an oscillation while its servo slewed. Its cause was the servo's followers, whose loops crossed unity a second time near 0.5 MHz once their output carried current; their compensation was changed (`doc/design_notes.md` section 24, `doc/design_review.rst` R55), and the project row `follower_margin` now reads their loops across the output range. The chopped start from C_HP at zero on 1 nF now reaches its point at ±300 mV at tt, ss_3v0_0c, ss_3v0_0c_bcs and ff_3v6_70c_wcs, within 5.04 mV, with the core's degeneration midpoint never below 1.97 V (`make overload-300mv`, schematic), and the common-mode step at +300 mV gives 110.78 dB and an answer of 3.93 µV at the input at tt (`make cmrr-300mv`, schematic). The followers' gain margin is 1.7 dB on their loop bench and 3.7 dB at idle in the whole circuit, which stands on the pending list as `follower_gain_margin`. Every open item is listed in `signoff/pending`, which CI prints; the verdict of this circuit is not a sign-off.
 
-CI of 8bb1582 took 1601 s (26.7 minutes) on this machine, with nothing else running, and its benches used 11,684 s of run time, within the 30-minute budget and the 12,100 s of the review's CI of 1b64cb0. CI of d990255 took 1847 s and 13,576 s, while one other ngspice run of the project's, outside CI, shared the machine for its first 22 minutes. This machine ran one cmrr run without mismatch in 277 s alone and 270 s on average in CI of 8bb1582, against about 290 s per cmrr run in that review's CI, so the two machines are about as fast, and the comparison holds without scaling. The margin is small, and the drawn core of the next issue will add to it. Cheaper solver settings were tried and rejected because they move CMRR by several decibels (`doc/design_notes.md` section 20).
+CI of a33266d took 1874 s (31.2 minutes) on this machine, with nothing else running, and its benches used 13,638 s of run time, both above the 30 minutes and the 12,100 s that the review of the settled starts set as the budget. CI of 259e980, with the first version of the followers' change, took 1691 s and 12,256 s, and CI of dbc9d89 1937 s, with the planted divider fault unjudged (`doc/design_notes.md` section 25). The circuits of the three runs cost the same: one ripple run without mismatch at tt takes 129 s with either version of the followers' compensation, run side by side, against 106 s for the same bench on c115c42 earlier on this machine, and each cmrr run took 273 s on average in CI of 259e980 and 317 s in CI of a33266d, so most of the rise is this machine running slower than in the earlier runs (`doc/design_notes.md` section 20). The time stands on the pending list as `ci_time`. Cheaper solver settings were tried and rejected because they move CMRR by several decibels (`doc/design_notes.md` section 20).
 
 ## 4 Transient benches
 

@@ -220,23 +220,26 @@ The records of the ripple bench at ss_3v0_0c and ff_3v6_70c, 16 samples each, st
 
 ## 20 CI's CPU time
 
-The following table gives the CPU time of each bench of CI, the sum over its runs, from the run folders of four CI runs: those of 8bb1582 and d990255 named in the README, on this machine, whose circuits and benches for CI are the same; that of 636f680, on the machine of an earlier session; and that of 1b64cb0, from the review of the settled starts, on the review's machine. One cmrr run of 1b64cb0 took 539 s at tt on the earlier machine and about 290 s in the review's CI; on this machine one cmrr run without mismatch takes 277 s alone and took 270 s on average in CI of 8bb1582, so this machine is about as fast as the review's, and the earlier one about 1.86 times slower.
+The following table gives the CPU time of each bench of CI, the sum over its runs, from the run folders of six CI runs: those of a33266d and 259e980, on this machine with the followers' change of section 24 (the README's run and the first version); those of 8bb1582 and d990255, on this machine, whose circuits and benches for CI are the same; that of 636f680, on the machine of an earlier session; and that of 1b64cb0, from the review of the settled starts, on the review's machine. One cmrr run of 1b64cb0 took 539 s at tt on the earlier machine and about 290 s in the review's CI; on this machine one cmrr run without mismatch takes 277 s alone and took 270 s on average in CI of 8bb1582, so this machine is about as fast as the review's, and the earlier one about 1.86 times slower.
 
-| Bench | Runs | CI of 8bb1582, this machine (s) | CI of d990255, this machine, shared (s) | CI of 636f680, earlier machine (s) | CI of 1b64cb0, the review's machine (s) |
-|---|---|---|---|---|---|
-| cmrr | 19 | 5,133 | 6,186 | 12,759 | 5,517 |
-| ripple | 16 | 1,769 | 2,067 | 3,571 | 1,625 |
-| offset_tone | 3 | 1,437 | 1,597 | 3,252 | 1,479 |
-| function | 3 | 1,305 | 1,423 | 2,809 | 1,410 |
-| stability | 3 | 506 | 525 | 1,894 | 974 |
-| startup | 3 | 469 | 533 | 885 | 515 |
-| offset_range | 3 | 409 | 472 | 759 | not a bench then |
-| idd | 3 | 360 | 427 | 819 | 392 |
-| noise | 6 | 181 | 212 | 325 | 155 |
-| ac | 3 | 116 | 133 | 233 | 71 |
-| all | 62 | 11,684 | 13,576 | 27,306 | 12,138 |
+| Bench | Runs | CI of a33266d (s) | CI of 259e980 (s) | CI of 8bb1582, this machine (s) | CI of d990255, this machine, shared (s) | CI of 636f680, earlier machine (s) | CI of 1b64cb0, the review's machine (s) |
+|---|---|---|---|---|---|---|---|
+| cmrr | 19 | 6,024 | 5,182 | 5,133 | 6,186 | 12,759 | 5,517 |
+| ripple | 16 | 2,105 | 1,874 | 1,769 | 2,067 | 3,571 | 1,625 |
+| offset_tone | 3 | 1,522 | 1,512 | 1,437 | 1,597 | 3,252 | 1,479 |
+| function | 3 | 1,536 | 1,435 | 1,305 | 1,423 | 2,809 | 1,410 |
+| stability | 3 | 560 | 574 | 506 | 525 | 1,894 | 974 |
+| startup | 3 | 590 | 531 | 469 | 533 | 885 | 515 |
+| offset_range | 3 | 510 | 436 | 409 | 472 | 759 | not a bench then |
+| idd | 3 | 371 | 371 | 360 | 427 | 819 | 392 |
+| noise | 6 | 225 | 195 | 181 | 212 | 325 | 155 |
+| ac | 3 | 157 | 115 | 116 | 133 | 233 | 71 |
+| follower_loop | 3 | 38 | 32 | not a bench then | | | |
+| all | 65 (62 before) | 13,638 | 12,256 | 11,684 | 13,576 | 27,306 | 12,138 |
 
 Each figure is the time from the start of a run's deck to the end of its log, summed over the bench's runs, so it includes the slowing of eight runs sharing the machine; in CI of d990255 one more ngspice run, outside CI, shared the machine for its first 22 minutes, and CI of 8bb1582 had the machine to itself. In CI of 8bb1582 the planted fault took 132 s and the core's configuration 112 s more, and the whole of CI took 1601 s. The benches' 11,684 s are within the 12,100 s of 1b64cb0, by 3.4 %, and CI within its 30 minutes. The cmrr bench gives 44 % of it, offset_range is new, and the stability bench, which now tries source stepping first, costs half of what it did. The block benches and held_points, about 620 s per corner, no longer run in CI.
+
+CI of 259e980 and of a33266d, with the two versions of the followers' change of section 24, ran with the machine to themselves and took 1691 s and 1874 s; their benches used 12,256 s and 13,638 s, over the 12,100 s of 1b64cb0, and the second is over the 30 minutes as well. The circuits cost the same: the ripple bench without mismatch at tt took 129.5 s with the first version and 129.2 s with the second, run side by side (`signoff sim`, schematic), against 106 s alone for the ripple run of c115c42 in the profile below, and every transient bench rose by a similar share between the two CI runs. Most of the rise is therefore this machine running slower than before; the 38 s of the new follower_loop bench are the circuit's own share. It stands on the pending list as `ci_time`.
 
 Cheaper settings were tried for CPU time, and none was taken. A profile of the ripple run at tt without mismatch (`rusage all` added to a copy of the deck, schematic, circuits of c115c42) gave 30,270 time points and 97,737 Newton iterations in 132 s, 82 % of it in the models' evaluation. About 435 points fall in each chopper period, 65 of them in the first 20 ns after each clock edge and 118 in the 20 to 120 ns after it, where the phase generator's delayed lines and the choppers switch, so the cost follows the number of edges, not the length of the quiet half-periods. The following table gives the runs, each `signoff sim` of the ripple and cmrr benches at tt on a copy of c115c42 with every deck's options changed, three mismatch samples and the run without mismatch, schematic; the time is that of the ripple run without mismatch alone.
 
