@@ -278,7 +278,7 @@ The loop was found by replacing parts of it with ideal sources. With the servo's
 
 Each integrator input now has a 1 MΩ and 10 pF low-pass to ground (16 kHz). A 5 or 10 pF capacitor between the two inputs did not stop the oscillation, nor did 10 pF between them with 1 pF to ground, and an rhigh resistor in place of the rppd one made the held operating point of the noise bench fail at ff_3v6_70c. With the filter the settled start at +300 mV no longer oscillates after the switch and reaches 0.9926 V of C_HP by 6.4 ms, and offset_range at ss_3v0_0c_bcs gives ±0.76 mV (scratch decks and `signoff sim`, schematic).
 
-With the clock running the same state has a second way in, which the filter does not close. From C_HP at zero on 1 nF at ±300 mV (the startup deck with the offset added, scratch copy, tt), at about 0.3 V of C_HP one follower lags its input, its nmos output gate, whose only pull-down is a 25 nA sink, climbs from 0.44 to 1.05 V, its nmos copy sinks 6.9 µA while the pmos copy swings from 0 to 34 µA, and the degeneration midpoint falls to 0.42 V; the run then stops at 1.669 ms. The circuit before the filter entered the same oscillation at the same point and ran on in it. Four times the class-AB control current, the same with twice the follower tail, the output hold capacitors removed and four times larger each still failed between 1.1 and 1.8 ms. The chopped amplifier settled at its own +300 mV point is not safe either. In a copy of the cmrr run at +300 mV with C_HP preset at 1.05 V (tt, schematic), the settled start passed, with C_HP at 0.991 V, the output at −5 mV and the degeneration midpoint within its normal 2.06 to 2.26 V; 4 µs after the start's stop and resume at 7.8 ms, which falls on a clock edge, the midpoint began to swing from 0.18 to 2.6 V and the output went to −0.83 V, with C_HP unchanged, and the run stayed in that state to its end at 10.3 ms. Whether the stop itself gave the kick was not found, but a point that a kick of that size leaves is one that a real disturbance would leave too. This stands open on the pending list as `overload_300mv`.
+With the clock running the same state has a second way in, which the filter does not close. From C_HP at zero on 1 nF at ±300 mV (the startup deck with the offset added, scratch copy, tt), at about 0.3 V of C_HP one follower lags its input, its nmos output gate, whose only pull-down is a 25 nA sink, climbs from 0.44 to 1.05 V, its nmos copy sinks 6.9 µA while the pmos copy swings from 0 to 34 µA, and the degeneration midpoint falls to 0.42 V; the run then stops at 1.669 ms. The circuit before the filter entered the same oscillation at the same point and ran on in it. Four times the class-AB control current, the same with twice the follower tail, the output hold capacitors removed and four times larger each still failed between 1.1 and 1.8 ms. The chopped amplifier settled at its own +300 mV point is not safe either. In a copy of the cmrr run at +300 mV with C_HP preset at 1.05 V (tt, schematic), the settled start passed, with C_HP at 0.991 V, the output at −5 mV and the degeneration midpoint within its normal 2.06 to 2.26 V; 4 µs after the start's stop and resume at 7.8 ms, which falls on a clock edge, the midpoint began to swing from 0.18 to 2.6 V and the output went to −0.83 V, with C_HP unchanged, and the run stayed in that state to its end at 10.3 ms. Whether the stop itself gave the kick was not found, but a point that a kick of that size leaves is one that a real disturbance would leave too. It stood open on the pending list as `overload_300mv` until the followers' compensation changed (entry 24), which closed it.
 
 ## 23 NaN from the servo's noise at the chopping frequency
 
