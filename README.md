@@ -59,7 +59,7 @@ The verdict was SIGNOFF OPEN for both configurations, exit 0: 16 of 17 items of 
 
 CI ran 50 transient benches of the whole circuit (ripple 16, cmrr 19, function 3, offset_tone 3, idd 3, startup 3, offset_range 3), and every one ran to its end and gave its figures. The folded-node excursion at the chopper edges is 37.5 to 74.3 mV over the corners (52.6 mV at tt, 52.2 to 56.2 mV over the ripple samples), above the 50 mV target of the plan's review except at ss_3v0_0c. The held .ac gives a high-pass corner of 0.554 Hz at tt, 0.503 Hz at ss_3v0_0c and 0.609 Hz at ff_3v6_70c, and a closed-loop pole of 1102, 1001 and 1178 Hz. The servo's in-band noise, 80.2 nV/√Hz at 10 Hz at tt input-referred, is about four times the plan's budget of 20 nV/√Hz (`doc/design_review.rst` section 3).
 
-The output OTA's change of design note 21, which keeps its folding sinks in saturation at every crossing, took CMRR without mismatch from 113.47 to 111.21 dB at tt and from 104.16 to 102.70 dB at ss_3v0_0c (CI of 636f680 and of d990255); the worst mismatch sample, 109.23 dB after that change, is 110.45 dB with the followers' compensation of design note 24, so the 110 dB stretch goal is met in all 16 samples. Every row is still met. At ±300 mV of electrode offset the chopped amplifier used to fall into an oscillation while its servo slewed. Its cause was the servo's followers, whose loops crossed unity a second time near 0.5 MHz once their output carried current; their compensation was changed (`doc/design_notes.md` section 24, `doc/design_review.rst` R55), and the project row `follower_margin` now reads their loops across the output range. The chopped start from C_HP at zero on 1 nF now reaches its point at ±300 mV at tt, ss_3v0_0c, ss_3v0_0c_bcs and ff_3v6_70c_wcs, within 5.04 mV, with the core's degeneration midpoint never below 1.97 V (`make overload-300mv`, schematic), and the common-mode step at +300 mV gives 110.78 dB and an answer of 3.93 µV at the input at tt (`make cmrr-300mv`, schematic). The followers' gain margin is 1.7 dB on their loop bench and 3.7 dB at idle in the whole circuit, which stands on the pending list as `follower_gain_margin`. Every open item is listed in `signoff/pending`, which CI prints; the verdict of this circuit is not a sign-off.
+The output OTA's change of design note 21, which keeps its folding sinks in saturation at every crossing, took CMRR without mismatch from 113.47 to 111.21 dB at tt and from 104.16 to 102.70 dB at ss_3v0_0c (CI of 636f680 and of d990255); the worst mismatch sample, 109.23 dB after that change, is 110.45 dB with the followers' compensation of design note 24, so the 110 dB stretch goal is met in all 16 samples. Every row is still met. At ±300 mV of electrode offset the chopped amplifier used to fall into an oscillation while its servo slewed. Its cause was the servo's followers, whose loops crossed unity a second time near 0.5 MHz once their output carried current; their compensation was changed (`doc/design_notes.md` section 24, `doc/design_review.rst` R55), and the project row `follower_margin` now reads their loops across the output range. The chopped start from C_HP at zero on 1 nF now reaches its point at ±300 mV at tt, ss_3v0_0c, ss_3v0_0c_bcs and ff_3v6_70c_wcs, within 5.04 mV, with the core's degeneration midpoint never below 1.97 V (`make overload-300mv`, schematic, on the circuits of dbc9d89, which a33266d keeps), and the common-mode step at +300 mV gives 110.78 dB and an answer of 3.93 µV at the input at tt (`make cmrr-300mv`, schematic, same circuits). The followers' gain margin is 1.7 dB on their loop bench and 3.7 dB at idle in the whole circuit, which stands on the pending list as `follower_gain_margin`. Every open item is listed in `signoff/pending`, which CI prints; the verdict of this circuit is not a sign-off.
 
 CI of a33266d took 1874 s (31.2 minutes) on this machine, with nothing else running, and its benches used 13,638 s of run time, both above the 30 minutes and the 12,100 s that the review of the settled starts set as the budget. CI of 259e980, with the first version of the followers' change, took 1691 s and 12,256 s, and CI of dbc9d89 1937 s, with the planted divider fault unjudged (`doc/design_notes.md` section 25). The circuits of the three runs cost the same: one ripple run without mismatch at tt takes 129 s with either version of the followers' compensation, run side by side, against 106 s for the same bench on c115c42 earlier on this machine, and each cmrr run took 273 s on average in CI of 259e980 and 317 s in CI of a33266d, so most of the rise is this machine running slower than in the earlier runs (`doc/design_notes.md` section 20). The time stands on the pending list as `ci_time`. Cheaper solver settings were tried and rejected because they move CMRR by several decibels (`doc/design_notes.md` section 20).
 

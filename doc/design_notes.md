@@ -316,7 +316,7 @@ A smaller zero resistor lowers the plateau but, below 1/gm of the idle output st
 
 With 700 kΩ, 3 pF left the leaf's loop at full sinking current with 5.7° at ss_3v0_0c, and 4 pF met the bench with the same 1.7 dB of gain margin as 5 pF, so the circuit takes 5 pF, one step further from the failing value. Each follower now has 28 pF and 700 kΩ in series and 5 pF beside them, and every level at every corner of the leaf bench has a single crossing between 4 and 11 kHz. The project row `follower_margin` reads the bench at the three sign-off corners, and a planted fault that leaves follower P's resistor at its old length is caught by it.
 
-The whole circuit confirms it. The overload bench (`benches/overload.sp`) starts the chopped amplifier from C_HP at zero on 1 nF at ±300 mV, so that the servo slews through every point of its range with the clock running, and prints the degeneration midpoint's lowest value. The following table gives `make overload-300mv` at four corners (schematic, the circuit); each run took about 6 minutes, where the run before the change at tt had taken 24 minutes in the oscillation. The first version of the change gave the same figures within 0.05 mV and 1 mV of midpoint.
+The whole circuit confirms it. The overload bench (`benches/overload.sp`) starts the chopped amplifier from C_HP at zero on 1 nF at ±300 mV, so that the servo slews through every point of its range with the clock running, and prints the degeneration midpoint's lowest value. The following table gives `make overload-300mv` at four corners (schematic, on the circuits of dbc9d89, which a33266d keeps); each run took about 6 minutes, where the run before the change at tt had taken 24 minutes in the oscillation. The first version of the change gave the same figures within 0.05 mV and 1 mV of midpoint.
 
 | Corner | Output at 8 ms, +300 / −300 mV (mV) | C_HP at 8 ms (mV) | Lowest midpoint (V) |
 |---|---|---|---|
