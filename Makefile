@@ -70,7 +70,7 @@ held-points:
 CROSSINGS        := benches/blocks/crossings.toml
 CROSSING_BENCHES := block_bias block_phase_generator block_chopper block_output_ota block_cfia_core \
                     block_servo follower_loop startup offset_range
-CROSSING_CORNERS := ss_3v0_0c ff_3v0_70c ss_3v0_0c_bcs ff_3v6_70c_wcs
+CROSSING_CORNERS := ss_3v0_0c ss_3v0_70c ff_3v0_70c ss_3v0_0c_bcs ff_3v6_70c_wcs
 CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench)))
 
 .PHONY: $(CROSSING_RUNS)

@@ -1,5 +1,5 @@
 * ============================================================================
-* offset_range.sp      Held output at the ends of the servo's range
+* offset_range.sp      Held output and gain at the servo's range ends
 * ============================================================================
 .include circuits/jolt_lead.spice
 .include benches/fixture.spice
@@ -10,10 +10,12 @@
 * Stimulus
 * ----------------------------------------------------------------------------
 VCM       CM      0       {vdd/2}
-VOFFSETP  VINPS   CM      {offset/2}
-VOFFSETN  VINNS   CM      {-offset/2}
+VOFFSETP  VINPS   CM      dc {offset/2} ac 0.5
+VOFFSETN  VINNS   CM      dc {-offset/2} ac -0.5
 
-.save v(voutp) v(voutn) v(chpp) v(chpn) i(vdd)
+.save v(voutp) v(voutn) v(chpp) v(chpn) i(vdd) v(vref) v(vdd)
++ v(xdut.xloops.xservo.sourcemidp) v(xdut.xloops.xservo.sourcemidn)
++ v(xdut.xloops.xservo.sinkmidop) v(xdut.xloops.xservo.sinkmidon)
 .option trtol=20 method=gear reltol=1e-4 vntol=1e-7 abstol=1e-11 cshunt=1e-15
 
 .control
@@ -35,6 +37,7 @@ foreach offset_value 0.3 -0.3
     end
     let preset = $offset_value*3.5
     alterparam servo_preset = $&preset
+    alterparam chp = 1n
     reset
     optran 0 0 0 0.02u 0.05m 0
     tran 2u 6m
@@ -75,6 +78,51 @@ foreach offset_value 0.3 -0.3
     echo "servo_mv = $&figure"
     let figure = supply_late*1e6
     echo "supply_ua = $&figure"
+
+    * Gain at 100 Hz on 1 uF preset at the settled point. The transient
+    * operating point keeps C_HP's charge, and the integrator moves it by
+    * well under a millivolt. It takes 2 ms, because after 1 ms the output
+    * was still 107 mV from its settled point at +300 mV.
+    let settled = servo_late
+    alterparam chp = 1u
+    alterparam servo_preset = $&settled
+    reset
+    optran 0 0 0 0.3u 2m 0
+    op
+    let output_cm = (v(voutp) + v(voutn))/2 - v(vref)
+    let output_dm = v(voutp) - v(voutn)
+    if abs(output_dm) > 0.05
+      echo "error: $offset_value V, phase $phase 1 uF point off by $&output_dm V"
+      quit 1
+    end
+
+    * drain-source voltage of the servo's output copies, least of the two
+    let source_p = v(vdd) - v(xdut.xloops.xservo.sourcemidp)
+    let source_n = v(vdd) - v(xdut.xloops.xservo.sourcemidn)
+    let sink_p = v(xdut.xloops.xservo.sinkmidop)
+    let sink_n = v(xdut.xloops.xservo.sinkmidon)
+    let source_least = (source_p + source_n - abs(source_p - source_n))/2
+    let sink_least = (sink_p + sink_n - abs(sink_p - sink_n))/2
+    let figure = output_dm*1000
+    echo "ac_output_mv = $&figure"
+    let figure = output_cm*1000
+    echo "ac_output_cm_mv = $&figure"
+    let figure = source_least*1000
+    echo "source_copy_vds_mv = $&figure"
+    let figure = sink_least*1000
+    echo "sink_copy_vds_mv = $&figure"
+
+    reset
+    optran 0 0 0 0.3u 2m 0
+    ac lin 3 90 110
+    let gain = vdb(voutp, voutn)
+    let gain_at_100 = 0
+    meas ac gain_at_100 find gain at=100
+    if gain_at_100 = 0
+      echo "error: $offset_value V, phase $phase gain measure failed"
+      quit 1
+    end
+    echo "gain_db = $&gain_at_100"
   end
 end
 .endc
