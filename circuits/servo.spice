@@ -37,16 +37,18 @@ XWIRE_NLONG        NLONG      VSS        cparasitic c=20f ; sink gate line acros
 * output cascode gates
 * The copies' cascode gates come from the long-channel reference, which is
 * the last bias to rise at power-up, so the copies stay off until the
-* followers have settled. The pmos gate sits one resistor drop below a
-* diode of the cascode's own density, which leaves each pmos copy about
-* 0.35 V; a mirror of that diode's current feeds an nmos stack for the
-* nmos cascodes.
-XMCASC_FEED        CASCFEED   NLONG      VSS        VSS  sg13_hv_nmos  w=4u      l=80u    as=1.36p    ad=1.36p    ps=8.68u     pd=8.68u     m=1 ; one sink unit, 25 nA
-XMCASC_DIODE       CASCDIODE  CASCDIODE  VDD        VDD  sg13_hv_pmos  w=40u     l=1u     as=13.6p    ad=13.6p    ps=80.68u    pd=80.68u    ; a quarter of the cascode width at a quarter of its idle current
-XRCASC             CASCDIODE  CASCFEED   VSS        rhigh w=0.5u l=5500u b=0 ; 0.35 V at 25 nA
-XMCASC_COPY        NCASC      CASCDIODE  VDD        VDD  sg13_hv_pmos  w=40u     l=1u     as=13.6p    ad=13.6p    ps=80.68u    pd=80.68u    ; 25 nA into the nmos stack
-XMCASC_N_HIGH      NCASC      NCASC      NCASCMID   VSS  sg13_hv_nmos  w=2u      l=20u    as=0.68p    ad=0.68p    ps=4.68u     pd=4.68u     ; strong inversion, about 1.5 V in all
-XMCASC_N_LOW       NCASCMID   NCASCMID   VSS        VSS  sg13_hv_nmos  w=4u      l=12u    as=1.36p    ad=1.36p    ps=8.68u     pd=8.68u
+* followers have settled. Each gate is set for the copies at full current,
+* where their headroom is least. The pmos gate sits one resistor drop
+* below a diode at the cascode's full-current density, so each pmos copy
+* keeps about that drop at 7.5 uA. The nmos stack puts a diode at the
+* nmos cascode's full-current density on a long diode whose gate-source
+* voltage exceeds the nmos copy's saturation voltage at 7.5 uA.
+XMCASC_FEED        CASCFEED   NLONG      VSS        VSS  sg13_hv_nmos  w=4u      l=80u    as=1.36p    ad=1.36p    ps=8.68u     pd=8.68u     m=4 ; four sink units, 0.1 uA
+XMCASC_DIODE       CASCDIODE  CASCDIODE  VDD        VDD  sg13_hv_pmos  w=2u      l=1u     as=0.68p    ad=0.68p    ps=4.68u     pd=4.68u     ; 50 nA/um, the cascode's density at 8 uA
+XRCASC             CASCDIODE  CASCFEED   VSS        rppd w=0.5u l=8200u b=0 ; 0.43 V at 0.1 uA, rppd for its narrow spread
+XMCASC_COPY        NCASC      CASCDIODE  VDD        VDD  sg13_hv_pmos  w=0.5u    l=1u     as=0.17p    ad=0.17p    ps=1.68u     pd=1.68u     ; 25 nA into the nmos stack
+XMCASC_N_HIGH      NCASC      NCASC      NCASCMID   VSS  sg13_hv_nmos  w=0.5u    l=20u    as=0.17p    ad=0.17p    ps=1.68u     pd=1.68u     ; the nmos cascode's density at 8 uA
+XMCASC_N_LOW       NCASCMID   NCASCMID   VSS        VSS  sg13_hv_nmos  w=0.5u    l=80u    as=0.17p    ad=0.17p    ps=1.68u     pd=1.68u     ; strong inversion, above the copy's saturation voltage
 XWIRE_VCASP        CASCFEED   VSS        cparasitic c=20f ; cascode gate line
 XWIRE_VCASN        NCASC      VSS        cparasitic c=20f ; cascode gate line
 
@@ -163,9 +165,13 @@ XCFOLP_DIRECT      FOLLOWP    GATEPP     cap_cmim w=57.7u l=57.7u ; 5 pF, rolls 
 XCFOLP_GATES       GATEPP     GATENP     cap_cmim w=12u l=12u ; bypasses the floating pair
 
 * output copies, twice the output stage
-XMOUTP_SOURCE      SOURCEMIDP GATEPP     VDD        VDD  sg13_hv_pmos  w=80u     l=2u     as=27.2p    ad=27.2p    ps=160.68u   pd=160.68u   ; copy of the pmos output device
+* Each copy is two fingers of its output device's own width, so that the
+* pmos and nmos copies keep the ratio of two that cancels their common
+* mode. With one double-width device the nmos copies gave 1.8 % more than
+* twice and sank about 0.2 uA from the core's pair at +300 mV.
+XMOUTP_SOURCE      SOURCEMIDP GATEPP     VDD        VDD  sg13_hv_pmos  w=80u     l=2u     as=27.2p    ad=27.2p    ps=160.68u   pd=160.68u   ng=2 ; two fingers of the pmos output device
 XMOUTP_SOURCE_CASC SERVOP     CASCFEED   SOURCEMIDP VDD  sg13_hv_pmos  w=160u    l=1u     as=54.4p    ad=54.4p    ps=320.68u   pd=320.68u   ; weak inversion up to 7.5 uA
-XMOUTP_SINK        SINKMIDOP  GATENP     VSS        VSS  sg13_hv_nmos  w=16u     l=24u    as=5.44p    ad=5.44p    ps=32.68u    pd=32.68u    ; copy of the nmos output device
+XMOUTP_SINK        SINKMIDOP  GATENP     VSS        VSS  sg13_hv_nmos  w=16u     l=24u    as=5.44p    ad=5.44p    ps=32.68u    pd=32.68u    ng=2 ; two fingers of the nmos output device
 XMOUTP_SINK_CASC   SERVOP     NCASC      SINKMIDOP  VSS  sg13_hv_nmos  w=16u     l=2u     as=5.44p    ad=5.44p    ps=32.68u    pd=32.68u    ; cascodes the copy
 * The servo chopper's dead time leaves the output open for tens of
 * nanoseconds; this capacitor takes the charge and hands it on.
@@ -205,9 +211,9 @@ XCFOLN_DIRECT      FOLLOWN    GATEPN     cap_cmim w=57.7u l=57.7u
 XCFOLN_GATES       GATEPN     GATENN     cap_cmim w=12u l=12u
 
 * output copies
-XMOUTN_SOURCE      SOURCEMIDN GATEPN     VDD        VDD  sg13_hv_pmos  w=80u     l=2u     as=27.2p    ad=27.2p    ps=160.68u   pd=160.68u
+XMOUTN_SOURCE      SOURCEMIDN GATEPN     VDD        VDD  sg13_hv_pmos  w=80u     l=2u     as=27.2p    ad=27.2p    ps=160.68u   pd=160.68u   ng=2
 XMOUTN_SOURCE_CASC SERVON     CASCFEED   SOURCEMIDN VDD  sg13_hv_pmos  w=160u    l=1u     as=54.4p    ad=54.4p    ps=320.68u   pd=320.68u
-XMOUTN_SINK        SINKMIDON  GATENN     VSS        VSS  sg13_hv_nmos  w=16u     l=24u    as=5.44p    ad=5.44p    ps=32.68u    pd=32.68u
+XMOUTN_SINK        SINKMIDON  GATENN     VSS        VSS  sg13_hv_nmos  w=16u     l=24u    as=5.44p    ad=5.44p    ps=32.68u    pd=32.68u    ng=2
 XMOUTN_SINK_CASC   SERVON     NCASC      SINKMIDON  VSS  sg13_hv_nmos  w=16u     l=2u     as=5.44p    ad=5.44p    ps=32.68u    pd=32.68u
 XCOUTN_HOLD        SERVON     VSS        cap_cmim w=36u l=36u
 

@@ -52,6 +52,7 @@ All figures below come from the schematic view (no layout is drawn yet), simulat
 | Smallest phase margin of all loops (deg) | at least 45 | 63.8 | 66.9 | 59.8 | met |
 | Servo start-up from a 10 µs supply ramp (ms) | at most 2 | 0.54 | 0.54 | 0.54 | met |
 | Output at ±300 mV of electrode offset, held (mV), project row `offset_range` | ±50 | ±0.70 | ±0.76 | ±1.91 | met |
+| Gain at 100 Hz at ±300 mV of electrode offset, held phases (dB), project row `range_gain` | 39.7 to 40.3 | 39.89 | 39.91 | 39.85 | met |
 | Servo followers' phase margin over their output range (deg), project row `follower_margin` | at least 45 | 80.4 | 79.3 | 83.6 | met |
 | Model against transistors at 100 Hz (dB) | ±0.2 | | | | model not built |
 
@@ -86,7 +87,7 @@ The following table compares every transient figure at tt without mismatch with 
 
 The floor moves the folded-node excursion by 1.1 mV (1.5 %), the CMRR figure by 0.45 dB, which is 9 nV at the input on a step effect of 0.17 µV, and the current shift by 2 %. `trtol` at 7 moves CMRR by 0.10 dB (2 nV at the input), the current shift by 1.2 % and the excursion by 0.04 mV. `drift_uv` stays within 0.001 µV of zero in all three columns. The gain, the supply current and the start-up time move by less than 0.02 %, and the offset_tone gain shift by at most 0.000014 dB, under 2 ppm of gain. The ripple figure without mismatch is below a nanovolt in all three columns, which is numerical noise. On the current-injection servo only the cmrr bench was run again with `trtol` at 7 (tt without mismatch, `signoff sim` on a copy of c115c42, schematic): 112.78 dB and −0.0187 µV, against 113.47 dB and −0.0185 µV with the decks' settings. Settings that would run faster move CMRR by several decibels (`doc/design_notes.md` section 20).
 
-The held benches (ac, noise, stability, offset_range) start from a transient operating point. The noise and ac benches take it in 0.4 µs steps, since 0.5 µs steps stopped at ff_3v6_70c and 0 °C once the output OTA's cascode bias changed, and at ff_3v6_70c in the ac run of the planted divider fault once the followers' compensation changed (`doc/design_notes.md` sections 21 and 25). The stability bench runs each of its sixteen injections on one amplifier from its own operating point (`doc/design_notes.md` section 17). The offset_range bench holds the clock in each phase and settles the servo on 1 nF at ±300 mV from C_HP charged to 3.5 times the offset, for 6 ms (`doc/design_notes.md` section 16).
+The held benches (ac, noise, stability, offset_range) start from a transient operating point. The noise and ac benches take it in 0.4 µs steps, since 0.5 µs steps stopped at ff_3v6_70c and 0 °C once the output OTA's cascode bias changed, and at ff_3v6_70c in the ac run of the planted divider fault once the followers' compensation changed (`doc/design_notes.md` sections 21 and 25). The stability bench runs each of its sixteen injections on one amplifier from its own operating point (`doc/design_notes.md` section 17). The offset_range bench holds the clock in each phase and settles the servo on 1 nF at ±300 mV from C_HP charged to 3.5 times the offset, for 6 ms (`doc/design_notes.md` section 16). It then presets 1 µF at the settled voltage, takes a 2 ms transient operating point in 0.3 µs steps, checks that the output is within 50 mV of zero, and reads the 100 Hz gain (`doc/design_notes.md` section 26).
 
 The fixture also carries pulse sources, loaded by resistors only, that put breakpoints every 5 ns through every clock edge and from 20 to 115 ns after it, where the phase generator's delayed phases switch, through the one edge of the held phase 1, and every microsecond through the first 0.4 ms of each start. Without them one time step now and then crosses a switching event, Newton's method diverges and the hv MOS models return NaN, from which ngspice does not recover. This is where the runs of the first circuit stopped (`doc/design_notes.md` sections 5 and 10).
 

@@ -330,3 +330,38 @@ The gain margin is still small. On the leaf bench at full sinking current and at
 ## 25 The planted fault's operating point in the ac bench
 
 With the followers' compensation of entry 24, the planted divider fault's ac run at ff_3v6_70c stopped in its transient operating point with "timestep too small", so the fault was not judged and CI failed (CI of dbc9d89), while the same bench without the fault gave its figure at every corner. With 0.4 µs steps in place of 0.5 µs, as the noise bench already takes them (entry 21), the fault's run gives 39.29 dB and misses the gain row as intended, and the bench without the fault gives 39.95, 39.95 and 39.93 dB at the three corners, as before (`signoff sim` of the ac bench on copies of the working tree, schematic).
+
+## 26 Gain at the ends of the servo's range
+
+With C_HP settled on ±300 mV of electrode offset, the held 100 Hz gain was 37.57 dB at ff_3v6_70c, 39.75 dB at tt, 39.79 dB at ss_3v0_0c and 39.78 dB at ss_3v0_70c, against 39.93 to 39.95 dB at zero offset (offset_range bench with the gain added, schematic, circuits of 20c27e4). The held output itself stayed within 1.91 mV, so the offset_range row passed while the gain was low. The bench now reads the gain too, and the project row `range_gain` holds it to the gain row's limits.
+
+Two faults of the servo's output copies gave the loss. The first was headroom. The pmos cascodes' gate sat one 0.35 V rhigh drop below a diode at the cascodes' idle density. At full current the cascode's source-gate voltage rises by about 0.15 V, and the rhigh drop falls by a quarter at the bcs passives and again at 70 °C, so at ff_3v6_70c the sourcing copy kept 77 mV against its 154 mV saturation voltage. It left saturation, and C_HP needed 1.12 V in place of 1.00 V. The nmos cascodes' stack left the sinking copies 0.34 to 0.45 V at full current against 0.39 to 0.45 V of saturation voltage, so they were at the edge at every corner (servo leaf with its bias, pins held 1.15 V apart, outputs at 1.9 and 2.3 V, ten corners, scratch deck).
+
+The second was the common mode of the injected current. Each copy was one device twice the width of its output device, and the nmos copy gave 1.8 % more than twice its output device's current, from the models' width dependence, while the pmos copy, at 0.3 V against its output device's 1.15 V, gave about 0.8 % less from channel-length modulation. At +300 mV the copies' net sink of about 0.2 µA came out of the two degeneration nodes alike, lowered both input devices' currents by 5 % (1.94 to 1.84 µA), and with their transconductance the gain, by 0.2 dB at tt. A scratch run with the pmos cascode gates tied 0.95 V below VDD by an ideal source gave 40.02 dB at ff_3v6_70c, above the zero-offset gain, because its nmos copy left saturation and sank less, which cancelled the second fault.
+
+The pmos cascode gate now sits one 0.43 V rppd drop below a diode at the cascode's full-current density (2 µm by 1 µm at 0.1 µA), fed by four sink units. rppd spreads by ±10 % against rhigh's ±25 %. The nmos stack is a diode at the nmos cascode's full-current density on a long diode whose gate-source voltage exceeds the sinking copy's saturation voltage. Each copy is two fingers of its output device's width, so the pmos and nmos copies keep the ratio of two. The following table gives the least drain-source voltage of the copies, less their saturation voltage, over both signs of 1.15 V between the pins and both output voltages, for the variants tried on the leaf (scratch decks, schematic, ten corners: tt, ss_3v0_0c, ff_3v6_70c, ss_3v0_70c, ss_3v6_0c, ff_3v0_70c, ff_3v6_0c, ff_3v0_0c, ss_3v0_0c_bcs and ff_3v6_70c_wcs).
+
+| Cascode bias | Sourcing copy (V) | Sinking copy (V) | pmos cascode, outputs at 2.3 V (V) |
+|---|---|---|---|
+| before | −0.09 to 0.17 | −0.11 to 0.15 | 0.17 to 1.10 |
+| full-density diodes, rhigh drop as before | 0.03 to 0.28 | 0.38 to 0.62 | 0.06 to 0.98 |
+| the same, rhigh 27 % longer | 0.09 to 0.40 | 0.38 to 0.62 | −0.05 to 0.92 |
+| rppd, 0.30 V at 0.1 µA | 0.02 to 0.10 | 0.47 to 0.69 | 0.19 to 1.02 |
+| rppd, 0.35 V | 0.05 to 0.13 | 0.47 to 0.69 | 0.15 to 0.99 |
+| rppd, 0.43 V (the circuit) | 0.10 to 0.19 | 0.47 to 0.69 | 0.09 to 0.94 |
+
+The degeneration nodes, where the copies' outputs stand, sit at 2.04 V (ff_3v0_70c) to 2.30 V (tt) at zero offset and move by about ±0.16 V at ±300 mV, so 2.3 V at a 3.0 V supply is beyond the worst case. With headroom alone the gain at ff_3v6_70c came to 39.68 dB, still short, and the unit-width copies then took it to 39.85 dB. Cascoding the followers' own output devices with the copies' gates, so that output devices and copies see the same drain voltage, gave 39.96 dB at tt and 39.94 dB at ff_3v6_70c in a scratch run, but it changes the followers' loop and was not taken.
+
+The offset_range bench reads the gain on 1 µF preset at the voltage that its 1 nF settling reached, from a transient operating point. After 1 ms that point was still 107 mV from the settled output at +300 mV, so it runs 2 ms. In 0.4 µs steps it stopped with "timestep too small" at ff_3v0_70c, and 0.25, 0.3, 0.35 and 0.5 µs steps each passed there, so it takes 0.3 µs. The following table gives the bench at the corners and crossings (`signoff sim`, schematic).
+
+| Corner | Gain before (dB) | Gain now (dB) | Sourcing copy, before / now (mV) | Sinking copy, before / now (mV) |
+|---|---|---|---|---|
+| tt | 39.75 | 39.89 | 192 / 298 | 462 / 1023 |
+| ss_3v0_0c | 39.79 | 39.91 | 306 / 326 | 544 / 1083 |
+| ff_3v6_70c | 37.57 | 39.85 | 77 / 270 | 347 / 945 |
+| ss_3v0_70c | 39.78 | 39.88 | 210 / 327 | 454 / 1022 |
+| ff_3v0_70c | not run | 39.86 | not run / 265 | not run / 935 |
+| ss_3v0_0c_bcs | not run | 39.88 | not run / 260 | not run / 1070 |
+| ff_3v6_70c_wcs | not run | 39.87 | not run / 339 | not run / 959 |
+
+Each gain is the least of the two offsets and two phases, which agree within 0.001 dB, and each copy voltage the least drain-source voltage of the two copies that carry the current. The remaining 0.05 to 0.08 dB below the zero-offset gain is the pmos copies' channel-length modulation. The chopped start from C_HP at zero on 1 nF at ±300 mV (`make overload-300mv`) ends within 5.21 mV at tt, ss_3v0_0c, ss_3v0_0c_bcs and ff_3v6_70c_wcs, with the degeneration midpoint never below 1.970 V, as before the change (entry 24).
