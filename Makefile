@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/jolt_lead.toml
 CORNER  ?= tt
 
-.PHONY: function bench test unit signoff lock records cmrr-zero-step cmrr-300mv overload-300mv held-points crossings
+.PHONY: function bench test unit signoff lock records cmrr-zero-step cmrr-300mv cmrr-slow-hot overload-300mv held-points crossings
 
 # ----------------------------------------------------------------------------
 # Main job: the whole circuit at typical
@@ -43,11 +43,16 @@ signoff:
 # ----------------------------------------------------------------------------
 # Records outside CI
 # ----------------------------------------------------------------------------
-records: cmrr-zero-step cmrr-300mv overload-300mv held-points
+records: cmrr-zero-step cmrr-300mv cmrr-slow-hot overload-300mv held-points
 
 # the cmrr bench with no common-mode step: its two windows differ by drift alone
 cmrr-zero-step:
 	$(SIGNOFF) sim $(CONFIG) cmrr --corner $(CORNER) --samples 0 --at step=0
+
+# the cmrr row's 16 mismatch samples at the slow corner taken to 70 C,
+# about 2 hours of run time, too long for CI
+cmrr-slow-hot:
+	$(SIGNOFF) sim $(CONFIG) cmrr --corner ss_3v0_0c --at temp=70 --samples 16 --out build/cmrr-slow-hot
 
 # chopped starts at +-300 mV of electrode offset on 1 nF, one folder each
 overload-300mv:

@@ -103,7 +103,7 @@ The tests, the measurement scripts' unit tests and then `signoff run` on each co
 
     make test
 
-One bench at one corner is `make bench BENCH=ripple CORNER=ss_3v0_0c`. The block benches in `benches/blocks/` print the figures of each leaf in its real load, for example `make bench BENCH=block_chopper`, and `make bench` takes them, with `held_points`, from `benches/blocks/crossings.toml`, outside CI. No row reads them. `make crossings` runs the block benches, the followers' loop bench, the start-up and the servo range at the crossed corners that file declares, one folder per run under `build/crossings/`. The other records kept outside CI are `make cmrr-zero-step`, `make cmrr-300mv` (the common-mode step on +300 mV of electrode offset, `doc/design_review.rst` section 5), `make overload-300mv` (chopped starts from C_HP at zero on 1 nF at ±300 mV, in `build/overload/CORNER/`) and `make held-points`.
+One bench at one corner is `make bench BENCH=ripple CORNER=ss_3v0_0c`. The block benches in `benches/blocks/` print the figures of each leaf in its real load, for example `make bench BENCH=block_chopper`, and `make bench` takes them, with `held_points`, from `benches/blocks/crossings.toml`, outside CI. No row reads them. `make crossings` runs the block benches, the followers' loop bench, the start-up and the servo range at the crossed corners that file declares, one folder per run under `build/crossings/`. The other records kept outside CI are `make cmrr-zero-step`, `make cmrr-300mv` (the common-mode step on +300 mV of electrode offset, `doc/design_review.rst` section 5), `make cmrr-slow-hot` (the cmrr row's 16 mismatch samples at ss_3v0_0c taken to 70 °C, in `build/cmrr-slow-hot/`), `make overload-300mv` (chopped starts from C_HP at zero on 1 nF at ±300 mV, in `build/overload/CORNER/`) and `make held-points`.
 
 ## 6 Files
 
