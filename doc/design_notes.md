@@ -365,3 +365,46 @@ The offset_range bench reads the gain on 1 µF preset at the voltage that its 1 
 | ff_3v6_70c_wcs | not run | 39.87 | not run / 339 | not run / 959 |
 
 Each gain is the least of the two offsets and two phases, which agree within 0.001 dB, and each copy voltage the least drain-source voltage of the two copies that carry the current. The remaining 0.05 to 0.08 dB below the zero-offset gain is the pmos copies' channel-length modulation. The chopped start from C_HP at zero on 1 nF at ±300 mV (`make overload-300mv`) ends within 5.21 mV at tt, ss_3v0_0c, ss_3v0_0c_bcs and ff_3v6_70c_wcs, with the degeneration midpoint never below 1.970 V, as before the change (entry 24).
+
+## 27 CMRR at the slow corner taken to 70 °C
+
+The cmrr row's 16 mismatch samples at ss_3v0_0c taken to 70 °C gave 98.59 to 101.53 dB, with samples 2, 11 and 12 below 100 dB, and 101.54 dB without mismatch (`make cmrr-slow-hot`, schematic, circuits of 63861f5). CI runs the samples at tt alone, where they met 110 dB.
+
+The answer was traced by changing one part at a time in scratch copies and reading the signed input-referred change of the output across the step, from the same chopped cmrr run without mismatch at that crossing. The following table gives the runs (`signoff sim` of the cmrr bench, schematic).
+
+| Change (diagnosis unless marked as an attempt) | Answer (µV at the input) | CMRR (dB) |
+|---|---|---|
+| none | +0.838 | 101.54 |
+| 100 Ω per electrode in place of 1 kΩ | +1.014 | 99.88 |
+| 10 kΩ per electrode | +0.604 | 104.39 |
+| degeneration resistors' body on their midpoints | +0.940 | 100.53 |
+| attempt: branch-source cascodes 40 µm by 4 µm, for more output resistance | +0.898 | 100.93 |
+| attempt: cascode gate drop 15 % smaller, for more cascode headroom | +0.892 | 101.00 |
+| both attempts together | +0.911 | 100.81 |
+| ideal unity-gain followers at the input pair's cascodes | +0.308 | 110.23 |
+| servo outputs replaced by ideal currents | no figure: the open servo drifted and the settled start stopped | |
+
+The active-cascode followers were the largest term. Each was an nmos follower with its bulk on VSS, whose body effect gave it a gain of 0.81, so a 100 mV common-mode step moved each input device's Vsd by 19 mV. With 50 mV of electrode offset across the degeneration the two halves sit at different points, and that step reached the output. Ideal followers removed 0.53 µV of the 0.84 µV. The branch sources' headroom, which is least at this corner, was not the path: both attempts on it made the answer larger. The degeneration resistors' depletion gives −0.10 µV, and the input chopper's charge through the electrode resistance about −0.2 µV at 1 kΩ, both against the main term. A held `.ac` of the common-mode gain at 100 Hz (scratch deck) gave 104.6 dB here and 107.8 dB at tt against the chopped 101.5 and 136.5 dB, so held runs do not rank the terms, and every figure here is chopped.
+
+Each follower now sits in its own isolated p-well with its bulk on its source, so its gain is about 0.99. Without body effect a follower of the old size gave too little shift and left the input devices at the edge of saturation, so each is now two 0.5 µm by 8 µm devices in series in strong inversion. The following table gives the input device's and its cascode's drain-source voltage at +300 mV of electrode offset in held phase 1, on the side where each is least (scratch operating points, schematic).
+
+| Corner | Input device Vsd / saturation (V) | Cascode Vsd / saturation (V) |
+|---|---|---|
+| tt | 0.396 / 0.111 | 0.684 / 0.111 |
+| ss_3v0_0c | 0.370 / 0.102 | 0.570 / 0.102 |
+| ss_3v0_70c | 0.445 / 0.126 | 0.362 / 0.126 |
+| ff_3v0_70c | 0.436 / 0.126 | 0.465 / 0.125 |
+| ff_3v6_70c | 0.439 / 0.126 | 0.753 / 0.125 |
+
+The same operating points show the branch-current cascode on the high side at ss_3v0_0c with 0.150 V against 0.129 V of saturation voltage, which the common-mode step's upper 50 mV takes below saturation. That is the case of the circuit before the change too, since the followers do not set it, and the gain at ±300 mV holds there (39.91 dB); it stands in the design review as R69.
+
+Each isolated well loads its follower with about 0.1 pF to VDD, written as that capacitance. With the kit's isolbox device in its place, the first transient step of the offset_range bench at ff_3v6_70c with C_HP preset near +300 mV stopped with "timestep too small" at a follower's output, while the same start without the isolbox, or with the preset at zero, ran (scratch decks).
+
+The following table gives CMRR before and after the change, without mismatch and over the 16 samples at ss_3v0_0c taken to 70 °C (`signoff sim` of the cmrr bench and the command of `make cmrr-slow-hot`, schematic; the tt, ss_3v0_0c and ff_3v6_70c figures after the change are CI's, README section 3).
+
+| Figure | Before (dB) | After (dB) |
+|---|---|---|
+| ss_3v0_0c taken to 70 °C, 16 samples | 98.59 to 101.53 | 107.85 to 114.69 |
+| the same without mismatch | 101.54 | 110.65 |
+
+The samples after the change, 1 to 16, give 112.17, 110.41, 113.31, 109.04, 110.53, 110.30, 110.67, 110.35, 112.60, 110.53, 107.85, 110.91, 113.05, 114.69, 111.42 and 110.51 dB. A first version with one 0.5 µm by 16 µm follower and no well capacitance gave 111.56 dB without mismatch and 105.0 to 112.9 dB over the samples. At tt the change took CMRR without mismatch from 136.5 dB, where the followers' term and the others had nearly cancelled, to about 106.5 dB.
