@@ -47,32 +47,15 @@ XRS4B   SMID4 SB4   VSS   rppd  w=2u l=153.8u b=0
 * Active cascodes
 * ----------------------------------------------------------------------------
 * Each follower copies a source onto its cascode gate, so every pair keeps
-* Vsd = Vgs(follower) - Vsg(cascode), about 0.4 V, whatever the input.
-* Each follower sits in its own isolated p-well with its bulk on its source.
-* With the bulk on VSS its body effect gave it a gain of 0.81, so each
-* pair's Vsd moved with the input common mode, and with electrode offset
-* across Rs that step reached the output. Each is two 8 um devices in
-* series, within the models' 10 um length.
-XMFA1_UPPER VDD  SA1 MFA1  GA1 sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; two in series, strong inversion sets the shift
-XMFA1_LOWER MFA1 SA1 GA1   GA1 sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMFB1_UPPER VDD  SB1 MFB1  GB1 sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMFB1_LOWER MFB1 SB1 GB1   GB1 sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Vsd = Vgs(follower) - Vsg(cascode), about 0.38 V, whatever the input.
+XMFA1   VDD   SA1   GA1   VSS   sg13_hv_nmos w=2u  l=4u  as=0.68p ad=0.68p ps=4.7u pd=4.7u     ; body effect sets the shift
+XMFB1   VDD   SB1   GB1   VSS   sg13_hv_nmos w=2u  l=4u  as=0.68p ad=0.68p ps=4.7u pd=4.7u
 * The feedback pair's followers draw their current through the source
 * diode. When the taps' common mode rises, their sinks take a little more
 * and all four branch sources follow, which outweighs the cascoded sources'
 * own loss and makes the tap common-mode path negative.
-XMFA4_UPPER VBP  SA4 MFA4  GA4 sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMFA4_LOWER MFA4 SA4 GA4   GA4 sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMFB4_UPPER VBP  SB4 MFB4  GB4 sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMFB4_LOWER MFB4 SB4 GB4   GB4 sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* Each isolated well is 6 um by 22 um, on an n-ring at VDD, and loads its
-* follower's output with about 0.1 pF. It is written as that capacitance,
-* because the kit's isolbox diodes stopped the transient start of the
-* whole circuit at ff_3v6_70c with C_HP preset near +300 mV.
-XWELLA1 GA1   VDD   cparasitic c=100f                                                          ; isolated well to its ring
-XWELLB1 GB1   VDD   cparasitic c=100f
-XWELLA4 GA4   VDD   cparasitic c=100f
-XWELLB4 GB4   VDD   cparasitic c=100f
+XMFA4   VBP   SA4   GA4   VSS   sg13_hv_nmos w=2u  l=4u  as=0.68p ad=0.68p ps=4.7u pd=4.7u
+XMFB4   VBP   SB4   GB4   VSS   sg13_hv_nmos w=2u  l=4u  as=0.68p ad=0.68p ps=4.7u pd=4.7u
 XMKA1   GA1   IBN   VSS   VSS   sg13_hv_nmos w=1u  l=8u  as=0.34p ad=0.34p ps=2.7u pd=2.7u     ; 0.25 uA follower sink, the reference's own size
 XMKB1   GB1   IBN   VSS   VSS   sg13_hv_nmos w=1u  l=8u  as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XMKA4   GA4   IBN   VSS   VSS   sg13_hv_nmos w=1u  l=8u  as=0.34p ad=0.34p ps=2.7u pd=2.7u

@@ -35,7 +35,7 @@ The top cell `jolt_lead` (`circuits/jolt_lead.spice`) has the following pins.
 
 ## 3 Results
 
-All figures below come from the schematic view (no layout is drawn yet), simulated with junction areas and estimated wire loads, in one run of `.ci/run` on a fresh clone of commit a33266d beside `../shared`, with an empty HOME, on this machine's 8 cores. The following table gives each row of the specification, and the project's own rows, with its figure at the three corners; the limits are the specification's, or the project's where the row says so. CMRR is measured with 1 kΩ in series with each electrode. It changes with the electrode source resistance, because the input chopper's common-mode-dependent charge injection flows through it: with 10 kΩ per electrode and no mismatch it falls from 106.47 to 102.39 dB at tt and rises from 110.65 to 136.74 dB at ss_3v0_0c taken to 70 °C, where its share and the core's have opposite signs (`signoff sim` of the cmrr bench with the fixture's source resistors changed, schematic, circuits of ca4a463).
+All figures below come from the schematic view (no layout is drawn yet), simulated with junction areas and estimated wire loads, in one run of `.ci/run` on a fresh clone of commit a33266d beside `../shared`, with an empty HOME, on this machine's 8 cores. The following table gives each row of the specification, and the project's own rows, with its figure at the three corners; the limits are the specification's, or the project's where the row says so. CMRR is measured with 1 kΩ in series with each electrode. It changes with the electrode source resistance, because the input chopper's common-mode-dependent charge injection flows through it: with 10 kΩ per electrode and no mismatch it falls from 136.53 to 109.51 dB at tt and rises from 102.69 to 107.93 dB at ss_3v0_0c, where its share and the core's have opposite signs (`signoff sim` of the cmrr bench, with the fixture's source resistors changed for 10 kΩ, schematic, circuits of this commit).
 
 | Row | Limit | tt | ss_3v0_0c | ff_3v6_70c | State |
 |---|---|---|---|---|---|

@@ -386,7 +386,7 @@ The answer was traced by changing one part at a time in scratch copies and readi
 
 The active-cascode followers were the largest term. Each was an nmos follower with its bulk on VSS, whose body effect gave it a gain of 0.81, so a 100 mV common-mode step moved each input device's Vsd by 19 mV. With 50 mV of electrode offset across the degeneration the two halves sit at different points, and that step reached the output. Ideal followers removed 0.53 µV of the 0.84 µV. The branch sources' headroom, which is least at this corner, was not the path: both attempts on it made the answer larger. The degeneration resistors' depletion gives −0.10 µV, and the input chopper's charge through the electrode resistance about −0.2 µV at 1 kΩ, both against the main term. A held `.ac` of the common-mode gain at 100 Hz (scratch deck) gave 104.6 dB here and 107.8 dB at tt against the chopped 101.5 and 136.5 dB, so held runs do not rank the terms, and every figure here is chopped.
 
-Each follower now sits in its own isolated p-well with its bulk on its source, so its gain is about 0.99. Without body effect a follower of the old size gave too little shift and left the input devices at the edge of saturation, so each is now two 0.5 µm by 8 µm devices in series in strong inversion. The following table gives the input device's and its cascode's drain-source voltage at +300 mV of electrode offset in held phase 1, on the side where each is least (scratch operating points, schematic).
+Attempt four put each follower in its own isolated p-well with its bulk on its source, so that its gain was about 0.99. Without body effect a follower of the old size gave too little shift and left the input devices at the edge of saturation, so each was two 0.5 µm by 8 µm devices in series in strong inversion, and each well was written as 0.1 pF to VDD, because the kit's isolbox device stopped the first transient step of the offset_range bench at ff_3v6_70c with C_HP preset near +300 mV. The following table gives the input device's and its cascode's drain-source voltage at +300 mV of electrode offset in held phase 1 with that change, on the side where each is least (scratch operating points, schematic).
 
 | Corner | Input device Vsd / saturation (V) | Cascode Vsd / saturation (V) |
 |---|---|---|
@@ -396,15 +396,15 @@ Each follower now sits in its own isolated p-well with its bulk on its source, s
 | ff_3v0_70c | 0.436 / 0.126 | 0.465 / 0.125 |
 | ff_3v6_70c | 0.439 / 0.126 | 0.753 / 0.125 |
 
-The same operating points show the branch-current cascode on the high side at ss_3v0_0c with 0.150 V against 0.129 V of saturation voltage, which the common-mode step's upper 50 mV takes below saturation. That is the case of the circuit before the change too, since the followers do not set it, and the gain at ±300 mV holds there (39.91 dB); it stands in the design review as R69.
+The following table gives CMRR before and with that change (`signoff sim` of the cmrr bench and the command of `make cmrr-slow-hot`, schematic, and for the tt samples CI of 1a83d4d).
 
-Each isolated well loads its follower with about 0.1 pF to VDD, written as that capacitance. With the kit's isolbox device in its place, the first transient step of the offset_range bench at ff_3v6_70c with C_HP preset near +300 mV stopped with "timestep too small" at a follower's output, while the same start without the isolbox, or with the preset at zero, ran (scratch decks).
-
-The following table gives CMRR before and after the change, without mismatch and over the 16 samples at ss_3v0_0c taken to 70 °C (`signoff sim` of the cmrr bench and the command of `make cmrr-slow-hot`, schematic; the tt, ss_3v0_0c and ff_3v6_70c figures after the change are CI's, README section 3).
-
-| Figure | Before (dB) | After (dB) |
+| Figure | Circuits of 63861f5 (dB) | With the followers' change (dB) |
 |---|---|---|
 | ss_3v0_0c taken to 70 °C, 16 samples | 98.59 to 101.53 | 107.85 to 114.69 |
 | the same without mismatch | 101.54 | 110.65 |
+| tt without mismatch | 136.53 | 106.47 |
+| tt, 16 samples (row cmrr_stretch, at least 110 dB) | see README section 3 | 105.48 to 110.34 |
 
-The samples after the change, 1 to 16, give 112.17, 110.41, 113.31, 109.04, 110.53, 110.30, 110.67, 110.35, 112.60, 110.53, 107.85, 110.91, 113.05, 114.69, 111.42 and 110.51 dB. A first version with one 0.5 µm by 16 µm follower and no well capacitance gave 111.56 dB without mismatch and 105.0 to 112.9 dB over the samples. At tt the change took CMRR without mismatch from 136.5 dB, where the followers' term and the others had nearly cancelled, to about 106.5 dB.
+At tt the followers' term had nearly cancelled the others, which are of the opposite sign there and of the same sign at the slow hot crossing, so removing it cost the 110 dB stretch goal at tt in 15 of 16 samples. The same CI stopped two held transient starts with "timestep too small", the noise bench at tt and 0 °C and the offset_range bench at ss_3v0_0c, at nodes of the followers' wells. In scratch runs the noise start ran with no well capacitance and the offset_range start did not, and both ran with the capacitance returned to VSS, which is not where the well's junction goes. The change kept neither every row where it held nor the held starts, so it was withdrawn, and the miss stands on the pending list as `cmrr_slow_hot` with its figure on the circuits of 63861f5. A review by reading of the change, with only the specification and the changed plan, had found that the kit's LVS may not match isolated wells, that a 16 µm follower lay beyond the models' length range (hence the two 8 µm devices), and two headroom points at 3.0 V. The first, the input pair's cascode, went with the change. The second stands on the circuits now, since the followers do not set it: at ss_3v0_0c with +300 mV the branch-current cascode keeps 0.150 V against 0.129 V of saturation voltage, and the common-mode step's upper 50 mV takes it below, which bears on the record `cm_step_300mv_ss` on the pending list; the gain there holds (row `range_gain`).
+
+A follower gain between 0.81 and 0.99 would sit between the two cases: at tt the terms cancel near 0.81, and at the slow hot crossing each step toward 0.99 helps. Setting a follower's gain between the two was not tried.
