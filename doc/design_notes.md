@@ -241,6 +241,8 @@ Each figure is the time from the start of a run's deck to the end of its log, su
 
 CI of 259e980 and of a33266d, with the two versions of the followers' change of section 24, ran with the machine to themselves and took 1691 s and 1874 s; their benches used 12,256 s and 13,638 s, over the 12,100 s of 1b64cb0, and the second is over the 30 minutes as well. The circuits cost the same: the ripple bench without mismatch at tt took 129.5 s with the first version and 129.2 s with the second, run side by side (`signoff sim`, schematic), against 106 s alone for the ripple run of c115c42 in the profile below, and every transient bench rose by a similar share between the two CI runs. Most of the rise is therefore this machine running slower than before; the 38 s of the new follower_loop bench are the circuit's own share. It stands on the pending list as `ci_time`.
 
+CI of b851241, with the servo's output stage of section 26, took 3501 s with the machine to itself, and its benches 24,579 s: cmrr 10,979 s, ripple 3,316 s, offset_tone 2,819 s, function 2,681 s, offset_range 1,461 s, stability 1,027 s, startup 903 s, idd 652 s, noise 392 s, ac 295 s and follower_loop 55 s. Run side by side after it, the ripple bench without mismatch at tt took 224 s on a33266d and 216 s on b851241 (`signoff sim`, schematic), against 129 s on a33266d when its CI was made, so the machine, not the circuits, accounts for the rise.
+
 Cheaper settings were tried for CPU time, and none was taken. A profile of the ripple run at tt without mismatch (`rusage all` added to a copy of the deck, schematic, circuits of c115c42) gave 30,270 time points and 97,737 Newton iterations in 132 s, 82 % of it in the models' evaluation. About 435 points fall in each chopper period, 65 of them in the first 20 ns after each clock edge and 118 in the 20 to 120 ns after it, where the phase generator's delayed lines and the choppers switch, so the cost follows the number of edges, not the length of the quiet half-periods. The following table gives the runs, each `signoff sim` of the ripple and cmrr benches at tt on a copy of c115c42 with every deck's options changed, three mismatch samples and the run without mismatch, schematic; the time is that of the ripple run without mismatch alone.
 
 | Settings | Ripple run alone (s) | cmrr, samples 1 to 3 (dB) | cmrr without mismatch (dB) | drift without mismatch (µV) |
@@ -408,3 +410,19 @@ The following table gives CMRR before and with that change (`signoff sim` of the
 At tt the followers' term had nearly cancelled the others, which are of the opposite sign there and of the same sign at the slow hot crossing, so removing it cost the 110 dB stretch goal at tt in 15 of 16 samples. The same CI stopped two held transient starts with "timestep too small", the noise bench at tt and 0 °C and the offset_range bench at ss_3v0_0c, at nodes of the followers' wells. In scratch runs the noise start ran with no well capacitance and the offset_range start did not, and both ran with the capacitance returned to VSS, which is not where the well's junction goes. The change kept neither every row where it held nor the held starts, so it was withdrawn, and the miss stands on the pending list as `cmrr_slow_hot` with its figure on the circuits of 63861f5. A review by reading of the change, with only the specification and the changed plan, had found that the kit's LVS may not match isolated wells, that a 16 µm follower lay beyond the models' length range (hence the two 8 µm devices), and two headroom points at 3.0 V. The first, the input pair's cascode, went with the change. The second stands on the circuits now, since the followers do not set it: at ss_3v0_0c with +300 mV the branch-current cascode keeps 0.150 V against 0.129 V of saturation voltage, and the common-mode step's upper 50 mV takes it below, which bears on the record `cm_step_300mv_ss` on the pending list; the gain there holds (row `range_gain`).
 
 A follower gain between 0.81 and 0.99 would sit between the two cases: at tt the terms cancel near 0.81, and at the slow hot crossing each step toward 0.99 helps. Setting a follower's gain between the two was not tried.
+
+## 28 CMRR at +300 mV of electrode offset after the servo's change
+
+The common-mode step on +300 mV of electrode offset (`make cmrr-300mv`, tt, schematic) gave 110.78 dB on the circuits of dbc9d89 and gives 95.13 dB on those of b851241, which carry the servo's output stage of entry 26; −300 mV gives 95.13 dB as well, and ff_3v6_70c 90.81 dB. The same run with no step (`--at step=0`) gives 127.71 dB on b851241 and 126.08 dB on dbc9d89's circuits, so the figure is the step's, not the settling's drift. It is not a row: the cmrr rows hold 100 dB at 50 mV.
+
+The figure is about six times the core's conversion at 50 mV that entry 27 traced, 0.29 µV at tt on the circuits before entry 26, which scales with the offset across the degeneration. Before entry 26 the servo's copies cancelled most of it: at +300 mV the sinking side's output conductance exceeded the sourcing side's, and the common-mode step drew a differential current of the opposite sign. The following table gives the difference of the two outputs' conductance on the servo leaf (pins 1.15 V apart, both outputs moved from 2.20 to 2.25 V, tt, scratch deck, resolution 0.2 nS) beside the record at tt for each nmos cascode stack (scratch copies, `signoff sim`, schematic).
+
+| nmos cascode stack | Output conductance difference (nS) | Step at +300 mV, tt (dB) |
+|---|---|---|
+| before entry 26 (2 by 20 µm on 4 by 12 µm, with the pmos cascode bias before it) | 2.2 | 110.78 |
+| 2 by 20 µm on 4 by 12 µm | 1.4 | 107.98 |
+| 0.5 by 20 µm on 4 by 12 µm | 0.6 | 97.05 |
+| 2 by 20 µm on 0.5 by 80 µm | 0.0 | 95.13 |
+| 0.5 by 20 µm on 0.5 by 80 µm (the circuit) | −0.2 | 95.13 |
+
+On entry 26's leaf deck over its ten corners, the sinking copies' least drain-source voltage above saturation is −0.07 V with the second stack, 0.03 V with the third, 0.37 V with the fourth and 0.47 V with the circuit's, so the stacks that help leave the copies at or below the edge that entry 26 moved them from, and none is taken. Restoring the cancellation would trade the copies' saturation for a match between two unrelated terms, which entry 27 showed moves with the corner. The record stands on the pending list as `cm_step_300mv`, beside `cmrr_slow_hot`, whose cause is the same core term.
