@@ -405,7 +405,7 @@ The following table gives CMRR before and with that change (`signoff sim` of the
 | ss_3v0_0c taken to 70 °C, 16 samples | 98.59 to 101.53 | 107.85 to 114.69 |
 | the same without mismatch | 101.54 | 110.65 |
 | tt without mismatch | 136.53 | 106.47 |
-| tt, 16 samples (row cmrr_stretch, at least 110 dB) | see README section 3 | 105.48 to 110.34 |
+| tt, 16 samples (row cmrr_stretch, at least 110 dB) | 113.17 to 140.81 (CI of b851241) | 105.48 to 110.34 |
 
 At tt the followers' term had nearly cancelled the others, which are of the opposite sign there and of the same sign at the slow hot crossing, so removing it cost the 110 dB stretch goal at tt in 15 of 16 samples. The same CI stopped two held transient starts with "timestep too small", the noise bench at tt and 0 °C and the offset_range bench at ss_3v0_0c, at nodes of the followers' wells. In scratch runs the noise start ran with no well capacitance and the offset_range start did not, and both ran with the capacitance returned to VSS, which is not where the well's junction goes. The change kept neither every row where it held nor the held starts, so it was withdrawn, and the miss stands on the pending list as `cmrr_slow_hot` with its figure on the circuits of 63861f5. A review by reading of the change, with only the specification and the changed plan, had found that the kit's LVS may not match isolated wells, that a 16 µm follower lay beyond the models' length range (hence the two 8 µm devices), and two headroom points at 3.0 V. The first, the input pair's cascode, went with the change. The second stands on the circuits now, since the followers do not set it: at ss_3v0_0c with +300 mV the branch-current cascode keeps 0.150 V against 0.129 V of saturation voltage, and the common-mode step's upper 50 mV takes it below, which bears on the record `cm_step_300mv_ss` on the pending list; the gain there holds (row `range_gain`).
 
@@ -415,7 +415,7 @@ A follower gain between 0.81 and 0.99 would sit between the two cases: at tt the
 
 The common-mode step on +300 mV of electrode offset (`make cmrr-300mv`, tt, schematic) gave 110.78 dB on the circuits of dbc9d89 and gives 95.13 dB on those of b851241, which carry the servo's output stage of entry 26; −300 mV gives 95.13 dB as well, and ff_3v6_70c 90.81 dB. The same run with no step (`--at step=0`) gives 127.71 dB on b851241 and 126.08 dB on dbc9d89's circuits, so the figure is the step's, not the settling's drift. It is not a row: the cmrr rows hold 100 dB at 50 mV.
 
-The figure is about six times the core's conversion at 50 mV that entry 27 traced, 0.29 µV at tt on the circuits before entry 26, which scales with the offset across the degeneration. Before entry 26 the servo's copies cancelled most of it: at +300 mV the sinking side's output conductance exceeded the sourcing side's, and the common-mode step drew a differential current of the opposite sign. The following table gives the difference of the two outputs' conductance on the servo leaf (pins 1.15 V apart, both outputs moved from 2.20 to 2.25 V, tt, scratch deck, resolution 0.2 nS) beside the record at tt for each nmos cascode stack (scratch copies, `signoff sim`, schematic).
+The figure is about six times the core's conversion at 50 mV that entry 27 traced, 0.27 µV at tt on the circuits before entry 26 (111.21 dB, CI of a33266d), which scales with the offset across the degeneration. Before entry 26 the servo's copies cancelled most of it: at +300 mV the sinking side's output conductance exceeded the sourcing side's, and the common-mode step drew a differential current of the opposite sign. The following table gives the difference of the two outputs' conductance on the servo leaf (pins 1.15 V apart, both outputs moved from 2.20 to 2.25 V, tt, scratch deck, resolution 0.2 nS) beside the record at tt for each nmos cascode stack (scratch copies, `signoff sim`, schematic).
 
 | nmos cascode stack | Output conductance difference (nS) | Step at +300 mV, tt (dB) |
 |---|---|---|
