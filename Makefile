@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/jolt_lead.toml
 CORNER  ?= tt
 
-.PHONY: function bench test unit signoff lock records cmrr-zero-step cmrr-300mv cmrr-slow-hot overload-300mv held-points crossings
+.PHONY: function bench test unit signoff lock records cmrr-zero-step cmrr-300mv cmrr-slow cmrr-slow-hot overload-300mv held-points crossings
 
 # ----------------------------------------------------------------------------
 # Main job: the whole circuit at typical
@@ -43,11 +43,16 @@ signoff:
 # ----------------------------------------------------------------------------
 # Records outside CI
 # ----------------------------------------------------------------------------
-records: cmrr-zero-step cmrr-300mv cmrr-slow-hot overload-300mv held-points
+records: cmrr-zero-step cmrr-300mv cmrr-slow cmrr-slow-hot overload-300mv held-points
 
 # the cmrr bench with no common-mode step: its two windows differ by drift alone
 cmrr-zero-step:
 	$(SIGNOFF) sim $(CONFIG) cmrr --corner $(CORNER) --samples 0 --at step=0
+
+# the cmrr row's 16 mismatch samples at the slow corner; CI, already over
+# its time, runs them at tt alone
+cmrr-slow:
+	$(SIGNOFF) sim $(CONFIG) cmrr --corner ss_3v0_0c --samples 16 --out build/cmrr-slow
 
 # the cmrr row's 16 mismatch samples at the slow corner taken to 70 C,
 # about 2 hours of run time, too long for CI

@@ -82,12 +82,14 @@ foreach offset_value 0.3 -0.3
     * Gain at 100 Hz on 1 uF preset at the settled point. The transient
     * operating point keeps C_HP's charge, and the integrator moves it by
     * well under a millivolt. It takes 2 ms, because after 1 ms the output
-    * was still 107 mV from its settled point at +300 mV.
+    * was still 107 mV from its settled point at +300 mV. Its first steps
+    * from zero can return NaN from the models; 0.3 us steps did so at
+    * ss_3v0_0c_bcs, and 0.25 us steps run at every corner and crossing.
     let settled = servo_late
     alterparam chp = 1u
     alterparam servo_preset = $&settled
     reset
-    optran 0 0 0 0.3u 2m 0
+    optran 0 0 0 0.25u 2m 0
     op
     let output_cm = (v(voutp) + v(voutn))/2 - v(vref)
     let output_dm = v(voutp) - v(voutn)
@@ -113,7 +115,7 @@ foreach offset_value 0.3 -0.3
     echo "sink_copy_vds_mv = $&figure"
 
     reset
-    optran 0 0 0 0.3u 2m 0
+    optran 0 0 0 0.25u 2m 0
     ac lin 3 90 110
     let gain = vdb(voutp, voutn)
     let gain_at_100 = 0

@@ -47,14 +47,17 @@ XRS4B   SMID4 SB4   VSS   rppd  w=2u l=153.8u b=0
 * Active cascodes
 * ----------------------------------------------------------------------------
 * Each follower copies a source onto its cascode gate, so every pair keeps
-* Vsd = Vgs(follower) - Vsg(cascode), about 0.38 V, whatever the input.
-XMFA1   VDD   SA1   GA1   VSS   sg13_hv_nmos w=2u  l=4u  as=0.68p ad=0.68p ps=4.7u pd=4.7u     ; body effect sets the shift
-XMFB1   VDD   SB1   GB1   VSS   sg13_hv_nmos w=2u  l=4u  as=0.68p ad=0.68p ps=4.7u pd=4.7u
+* Vsd = Vgs(follower) - Vsg(cascode) whatever the input, about 0.54 V on
+* the input pair and 0.35 V on the feedback pair at tt. Under electrode
+* offset the common-mode answer grows as the input pair's Vsd shrinks, so
+* its followers are long and narrow.
+XMFA1   VDD   SA1   GA1   VSS   sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.7u pd=1.7u     ; long and narrow for a large Vgs
+XMFB1   VDD   SB1   GB1   VSS   sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.7u pd=1.7u
 * The feedback pair's followers draw their current through the source
 * diode. When the taps' common mode rises, their sinks take a little more
 * and all four branch sources follow, which outweighs the cascoded sources'
 * own loss and makes the tap common-mode path negative.
-XMFA4   VBP   SA4   GA4   VSS   sg13_hv_nmos w=2u  l=4u  as=0.68p ad=0.68p ps=4.7u pd=4.7u
+XMFA4   VBP   SA4   GA4   VSS   sg13_hv_nmos w=2u  l=4u  as=0.68p ad=0.68p ps=4.7u pd=4.7u     ; body effect sets the shift
 XMFB4   VBP   SB4   GB4   VSS   sg13_hv_nmos w=2u  l=4u  as=0.68p ad=0.68p ps=4.7u pd=4.7u
 XMKA1   GA1   IBN   VSS   VSS   sg13_hv_nmos w=1u  l=8u  as=0.34p ad=0.34p ps=2.7u pd=2.7u     ; 0.25 uA follower sink, the reference's own size
 XMKB1   GB1   IBN   VSS   VSS   sg13_hv_nmos w=1u  l=8u  as=0.34p ad=0.34p ps=2.7u pd=2.7u

@@ -87,7 +87,7 @@ The following table compares every transient figure at tt without mismatch with 
 
 The floor moves the folded-node excursion by 1.1 mV (1.5 %), the CMRR figure by 0.45 dB, which is 9 nV at the input on a step effect of 0.17 µV, and the current shift by 2 %. `trtol` at 7 moves CMRR by 0.10 dB (2 nV at the input), the current shift by 1.2 % and the excursion by 0.04 mV. `drift_uv` stays within 0.001 µV of zero in all three columns. The gain, the supply current and the start-up time move by less than 0.02 %, and the offset_tone gain shift by at most 0.000014 dB, under 2 ppm of gain. The ripple figure without mismatch is below a nanovolt in all three columns, which is numerical noise. On the current-injection servo only the cmrr bench was run again with `trtol` at 7 (tt without mismatch, `signoff sim` on a copy of c115c42, schematic): 112.78 dB and −0.0187 µV, against 113.47 dB and −0.0185 µV with the decks' settings. Settings that would run faster move CMRR by several decibels (`doc/design_notes.md` section 20).
 
-The held benches (ac, noise, stability, offset_range) start from a transient operating point. The noise and ac benches take it in 0.4 µs steps, since 0.5 µs steps stopped at ff_3v6_70c and 0 °C once the output OTA's cascode bias changed, and at ff_3v6_70c in the ac run of the planted divider fault once the followers' compensation changed (`doc/design_notes.md` sections 21 and 25). The stability bench runs each of its sixteen injections on one amplifier from its own operating point (`doc/design_notes.md` section 17). The offset_range bench holds the clock in each phase and settles the servo on 1 nF at ±300 mV from C_HP charged to 3.5 times the offset, for 6 ms (`doc/design_notes.md` section 16). It then presets 1 µF at the settled voltage, takes a 2 ms transient operating point in 0.3 µs steps, checks that the output is within 50 mV of zero, and reads the 100 Hz gain (`doc/design_notes.md` section 26).
+The held benches (ac, noise, stability, offset_range) start from a transient operating point. The noise and ac benches take it in 0.4 µs steps, since 0.5 µs steps stopped at ff_3v6_70c and 0 °C once the output OTA's cascode bias changed, and at ff_3v6_70c in the ac run of the planted divider fault once the followers' compensation changed (`doc/design_notes.md` sections 21 and 25). The stability bench runs each of its sixteen injections on one amplifier from its own operating point (`doc/design_notes.md` section 17). The offset_range bench holds the clock in each phase and settles the servo on 1 nF at ±300 mV from C_HP charged to 3.5 times the offset, for 6 ms (`doc/design_notes.md` section 16). It then presets 1 µF at the settled voltage, takes a 2 ms transient operating point in 0.25 µs steps, checks that the output is within 50 mV of zero, and reads the 100 Hz gain (`doc/design_notes.md` section 26).
 
 The fixture also carries pulse sources, loaded by resistors only, that put breakpoints every 5 ns through every clock edge and from 20 to 115 ns after it, where the phase generator's delayed phases switch, through the one edge of the held phase 1, and every microsecond through the first 0.4 ms of each start. Without them one time step now and then crosses a switching event, Newton's method diverges and the hv MOS models return NaN, from which ngspice does not recover. This is where the runs of the first circuit stopped (`doc/design_notes.md` sections 5 and 10).
 
@@ -103,7 +103,7 @@ The tests, the measurement scripts' unit tests and then `signoff run` on each co
 
     make test
 
-One bench at one corner is `make bench BENCH=ripple CORNER=ss_3v0_0c`. The block benches in `benches/blocks/` print the figures of each leaf in its real load, for example `make bench BENCH=block_chopper`, and `make bench` takes them, with `held_points`, from `benches/blocks/crossings.toml`, outside CI. No row reads them. `make crossings` runs the block benches, the followers' loop bench, the start-up and the servo range at the crossed corners that file declares, one folder per run under `build/crossings/`. The other records kept outside CI are `make cmrr-zero-step`, `make cmrr-300mv` (the common-mode step on +300 mV of electrode offset, `doc/design_review.rst` section 5), `make cmrr-slow-hot` (the cmrr row's 16 mismatch samples at ss_3v0_0c taken to 70 °C, in `build/cmrr-slow-hot/`), `make overload-300mv` (chopped starts from C_HP at zero on 1 nF at ±300 mV, in `build/overload/CORNER/`) and `make held-points`.
+One bench at one corner is `make bench BENCH=ripple CORNER=ss_3v0_0c`. The block benches in `benches/blocks/` print the figures of each leaf in its real load, for example `make bench BENCH=block_chopper`, and `make bench` takes them, with `held_points`, from `benches/blocks/crossings.toml`, outside CI. No row reads them. `make crossings` runs the block benches, the followers' loop bench, the start-up and the servo range at the crossed corners that file declares, one folder per run under `build/crossings/`. The other records kept outside CI are `make cmrr-zero-step`, `make cmrr-300mv` (the common-mode step on +300 mV of electrode offset, `doc/design_review.rst` section 5), `make cmrr-slow` and `make cmrr-slow-hot` (the cmrr row's 16 mismatch samples at ss_3v0_0c, and at ss_3v0_0c taken to 70 °C, in `build/cmrr-slow/` and `build/cmrr-slow-hot/`), `make overload-300mv` (chopped starts from C_HP at zero on 1 nF at ±300 mV, in `build/overload/CORNER/`) and `make held-points`.
 
 ## 6 Files
 

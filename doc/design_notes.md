@@ -354,7 +354,7 @@ The pmos cascode gate now sits one 0.43 V rppd drop below a diode at the cascode
 
 The degeneration nodes, where the copies' outputs stand, sit at 2.04 V (ff_3v0_70c) to 2.30 V (tt) at zero offset and move by about ±0.16 V at ±300 mV, so 2.3 V at a 3.0 V supply is beyond the worst case. With headroom alone the gain at ff_3v6_70c came to 39.68 dB, still short, and the unit-width copies then took it to 39.85 dB. Cascoding the followers' own output devices with the copies' gates, so that output devices and copies see the same drain voltage, gave 39.96 dB at tt and 39.94 dB at ff_3v6_70c in a scratch run, but it changes the followers' loop and was not taken.
 
-The offset_range bench reads the gain on 1 µF preset at the voltage that its 1 nF settling reached, from a transient operating point. After 1 ms that point was still 107 mV from the settled output at +300 mV, so it runs 2 ms. In 0.4 µs steps it stopped with "timestep too small" at ff_3v0_70c, and 0.25, 0.3, 0.35 and 0.5 µs steps each passed there, so it takes 0.3 µs. The following table gives the bench at the corners and crossings (`signoff sim`, schematic).
+The offset_range bench reads the gain on 1 µF preset at the voltage that its 1 nF settling reached, from a transient operating point. After 1 ms that point was still 107 mV from the settled output at +300 mV, so it runs 2 ms. In 0.4 µs steps it stopped with "timestep too small" at ff_3v0_70c, and 0.25, 0.3, 0.35 and 0.5 µs steps each passed there, so it took 0.3 µs until entry 29. The following table gives the bench at the corners and crossings (`signoff sim`, schematic).
 
 | Corner | Gain before (dB) | Gain now (dB) | Sourcing copy, before / now (mV) | Sinking copy, before / now (mV) |
 |---|---|---|---|---|
@@ -407,9 +407,9 @@ The following table gives CMRR before and with that change (`signoff sim` of the
 | tt without mismatch | 136.53 | 106.47 |
 | tt, 16 samples (row cmrr_stretch, at least 110 dB) | 113.17 to 140.81 (CI of b851241) | 105.48 to 110.34 |
 
-At tt the followers' term had nearly cancelled the others, which are of the opposite sign there and of the same sign at the slow hot crossing, so removing it cost the 110 dB stretch goal at tt in 15 of 16 samples. The same CI stopped two held transient starts with "timestep too small", the noise bench at tt and 0 °C and the offset_range bench at ss_3v0_0c, at nodes of the followers' wells. In scratch runs the noise start ran with no well capacitance and the offset_range start did not, and both ran with the capacitance returned to VSS, which is not where the well's junction goes. The change kept neither every row where it held nor the held starts, so it was withdrawn, and the miss stands on the pending list as `cmrr_slow_hot` with its figure on the circuits of 63861f5. A review by reading of the change, with only the specification and the changed plan, had found that the kit's LVS may not match isolated wells, that a 16 µm follower lay beyond the models' length range (hence the two 8 µm devices), and two headroom points at 3.0 V. The first, the input pair's cascode, went with the change. The second stands on the circuits now, since the followers do not set it: at ss_3v0_0c with +300 mV the branch-current cascode keeps 0.150 V against 0.129 V of saturation voltage, and the common-mode step's upper 50 mV takes it below, which bears on the record `cm_step_300mv_ss` on the pending list; the gain there holds (row `range_gain`).
+At tt the followers' term had nearly cancelled the others, which are of the opposite sign there and of the same sign at the slow hot crossing, so removing it cost the 110 dB stretch goal at tt in 15 of 16 samples. The same CI stopped two held transient starts with "timestep too small", the noise bench at tt and 0 °C and the offset_range bench at ss_3v0_0c, at nodes of the followers' wells. In scratch runs the noise start ran with no well capacitance and the offset_range start did not, and both ran with the capacitance returned to VSS, which is not where the well's junction goes. The change kept neither every row where it held nor the held starts, so it was withdrawn, and the miss stood on the pending list as `cmrr_slow_hot` until entry 29. A review by reading of the change, with only the specification and the changed plan, had found that the kit's LVS may not match isolated wells, that a 16 µm follower lay beyond the models' length range (hence the two 8 µm devices), and two headroom points at 3.0 V. The first, the input pair's cascode, went with the change. The second stands on the circuits now, since the followers do not set it: at ss_3v0_0c with +300 mV the branch-current cascode keeps 0.150 V against 0.129 V of saturation voltage, and the common-mode step's upper 50 mV takes it below, which bears on the record `cm_step_300mv_ss` on the pending list; the gain there holds (row `range_gain`).
 
-A follower gain between 0.81 and 0.99 would sit between the two cases: at tt the terms cancel near 0.81, and at the slow hot crossing each step toward 0.99 helps. Setting a follower's gain between the two was not tried.
+A follower gain between 0.81 and 0.99 would sit between the two cases: at tt the terms cancel near 0.81, and at the slow hot crossing each step toward 0.99 helps. Setting a follower's gain between the two was not tried; entry 29 found that the term follows the input devices' drain-source voltage, which the followers set, and mends it there.
 
 ## 28 CMRR at +300 mV of electrode offset after the servo's change
 
@@ -425,4 +425,70 @@ The figure is about six times the core's conversion at 50 mV that entry 27 trace
 | 2 by 20 µm on 0.5 by 80 µm | 0.0 | 95.13 |
 | 0.5 by 20 µm on 0.5 by 80 µm (the circuit) | −0.2 | 95.13 |
 
-On entry 26's leaf deck over its ten corners, the sinking copies' least drain-source voltage above saturation is −0.07 V with the second stack, 0.03 V with the third, 0.37 V with the fourth and 0.47 V with the circuit's, so the stacks that help leave the copies at or below the edge that entry 26 moved them from, and none is taken. Restoring the cancellation would trade the copies' saturation for a match between two unrelated terms, which entry 27 showed moves with the corner. The record stands on the pending list as `cm_step_300mv`, beside `cmrr_slow_hot`, whose cause is the same core term.
+On entry 26's leaf deck over its ten corners, the sinking copies' least drain-source voltage above saturation is −0.07 V with the second stack, 0.03 V with the third, 0.37 V with the fourth and 0.47 V with the circuit's, so the stacks that help leave the copies at or below the edge that entry 26 moved them from, and none is taken. Restoring the cancellation would trade the copies' saturation for a match between two unrelated terms, which entry 27 showed moves with the corner. The record stands on the pending list as `cm_step_300mv`. The input pair's followers of entry 29 raise it to 106.37 dB at tt and 94.78 dB at ff_3v6_70c.
+
+## 29 CMRR at the slow corners under mismatch
+
+The cmrr row's 16 mismatch samples at ss_3v0_0c gave 99.47 to 104.49 dB, with sample 11 below 100 dB, (`make cmrr-slow`, schematic, circuits of 453cdbe), and at ss_3v0_0c taken to 70 °C 98.59 to 101.53 dB (entry 27). CI runs the samples at tt alone, and its row `cmrr_corners` runs ss_3v0_0c without mismatch, where it gave 102.69 dB, so neither miss showed in CI. Both misses are the core term of entries 27 and 28, which the servo's copies before entry 26 partly cancelled.
+
+The term was traced at both slow corners with one part changed at a time in scratch copies, from the chopped cmrr run without mismatch. The following table gives each variant's CMRR, its signed input-referred answer to the step, and the input device's drain-source voltage, the least of the two sides in held phase 1 at VREF − 50 mV (scratch operating point, ss_3v0_0c). The figures come from `signoff sim` of the cmrr bench on the schematic; the variants marked as attempts were candidate mends.
+
+| Change from the circuits of 453cdbe | ss_3v0_0c (dB) | Answer (µV) | Input device Vsd (mV) | ss_3v0_0c at 70 °C (dB) |
+|---|---|---|---|---|
+| none | 102.69 | +0.734 | 302 | 101.54 |
+| attempt: input pair's cascodes with their n-wells on the input devices' sources | 99.05 | +1.116 | 205 | 95.32 |
+| attempt: input and feedback devices 160 by 4 µm in place of 80 by 2 µm | 102.73 | +0.730 | 303 | 101.52 |
+| both | 101.78 | +0.815 | 205 | not run |
+| attempt: input pair's followers 1 by 2 µm, a quarter of the area at the same W/L | 102.02 | +0.793 | 290 | 101.01 |
+| input pair's followers 0.5 by 1 µm | 101.49 | +0.842 | 270 | 100.46 |
+| branch-source cascodes' drain junctions removed (diagnosis) | 102.39 | +0.759 | 302 | not run |
+| input pair's cascodes 80 by 1 µm | 103.69 | +0.654 | 333 | not run |
+| attempt: input pair's followers 2 by 8 µm | 104.70 | +0.582 | 348 | 103.02 |
+| input pair's followers 1 by 8 µm | 106.79 | +0.458 | 411 | 104.03 |
+| input pair's followers 0.5 by 8 µm (the circuit) | 107.43 | +0.425 | 489 | 105.91 |
+
+The answer follows the input devices' drain-source voltage, which the follower's Vgs less the cascode's Vsg sets, and every change that lowered it raised the answer. The first attempt, meant to raise the followers' effective gain through the cascodes' body effect, lowered that voltage by 0.1 V. The input devices' own size does not carry the term at their old voltage: twice the width and length cut their output conductance from 33 to 21 nS and left the answer within 0.004 µV, though at 0.1 V less drain-source voltage the same change took back four fifths of the rise. Neither does the followers' gate area, since a quarter of it at the same W/L moved the answer only through the followers' 12 mV lower Vgs. Which charge or conductance of the branch carries the dependence was not isolated. At tt the answer has the opposite sign and grows with the same change, from −0.015 µV to −0.238 µV, as entry 27 found for the followers with their bulk on their source.
+
+The input pair's followers are now 0.5 by 8 µm, one sixteenth of the former W/L at half the area, which raises the input devices' drain-source voltage from 0.35 to 0.54 V at tt. The feedback pair's followers keep 2 by 4 µm, since they set the taps' common-mode path (entry 9) and the common-mode step does not reach them. The following table gives the cmrr bench without mismatch at the CI corners and the slow hot crossing before and after the change (`signoff sim`, schematic).
+
+| Corner | Circuits of 453cdbe (dB) | Now (dB) | Answer before / now (µV) |
+|---|---|---|---|
+| tt | 136.53 | 112.48 | −0.015 / −0.238 |
+| ss_3v0_0c | 102.69 | 107.43 | +0.734 / +0.425 |
+| ss_3v0_0c at 70 °C | 101.54 | 105.91 | +0.838 / +0.506 |
+| ff_3v6_70c | 105.30 | 109.00 | +0.543 / +0.355 |
+
+The drain-source voltage that the input devices gain, the cascodes lose. The following table gives the least margin of each, its drain-source voltage less the model's saturation voltage, over both signs of 300 mV of electrode offset, both held phases and both sides, with the common mode at VREF + 50 mV, the top of the step (scratch copy of the offset_range bench, schematic).
+
+| Crossing | Input device, before / now (mV) | Input pair's cascode, before / now (mV) |
+|---|---|---|
+| ss_3v0_70c | 208 / 411 | 396 / 193 |
+| ff_3v0_70c | 203 / 400 | 497 / 301 |
+
+The following table gives every sample of `make cmrr-slow` before and after the change, and of `make cmrr-slow-hot` after it (schematic). Before the change the 70 °C set gave 98.59 to 101.53 dB, with samples 2, 11 and 12 at 99.61, 98.59 and 99.81 dB (entry 27); its other samples' figures were not kept. Every sample's `drift_uv` now lies between −0.051 and +0.014 µV, within the ±0.1 µV of the drift rows.
+
+| Sample | ss_3v0_0c, circuits of 453cdbe (dB) | ss_3v0_0c now (dB) | ss_3v0_0c at 70 °C now (dB) |
+|---|---|---|---|
+| 1 | 102.30 | 107.01 | 102.99 |
+| 2 | 102.51 | 106.77 | 102.79 |
+| 3 | 101.56 | 104.52 | 104.21 |
+| 4 | 103.47 | 106.78 | 105.14 |
+| 5 | 102.29 | 106.88 | 104.22 |
+| 6 | 102.63 | 109.47 | 103.73 |
+| 7 | 102.98 | 107.25 | 104.23 |
+| 8 | 104.49 | 110.65 | 104.46 |
+| 9 | 100.77 | 105.28 | 103.88 |
+| 10 | 101.98 | 106.14 | 104.05 |
+| 11 | 99.47 | 102.79 | 102.22 |
+| 12 | 101.60 | 105.88 | 103.06 |
+| 13 | 102.01 | 106.89 | 104.26 |
+| 14 | 102.85 | 105.85 | 105.20 |
+| 15 | 102.13 | 106.58 | 104.25 |
+| 16 | 102.48 | 107.45 | 102.97 |
+| without mismatch | 102.69 | 107.43 | 105.91 |
+
+Sample 11 is the least at both slow corners, 102.79 dB at 0 °C and 102.22 dB at 70 °C.
+
+The change moves the other records as follows, each from `signoff sim` on the schematic. The +300 mV common-mode step (`make cmrr-300mv`) gives 106.37 dB at tt and 94.78 dB at ff_3v6_70c, against 95.13 and 90.81 dB before (entry 28), and its tt run's `drift_uv` is −0.122 µV. With 10 kΩ per electrode in place of 1 kΩ, the cmrr bench without mismatch gives 104.86 dB at tt and 119.83 dB at ss_3v0_0c. At the five crossings of `make crossings` (ss_3v0_0c, ss_3v0_70c, ff_3v0_70c, ss_3v0_0c_bcs and ff_3v6_70c_wcs) the start-up takes 0.52 to 0.57 ms, and the core's block bench gives the input devices' drain-source voltage as 503 to 596 mV and the feedback devices' as 318 to 401 mV.
+
+The offset_range bench's 2 ms start on 1 µF, in 0.3 µs steps, stopped with NaN from the models at ss_3v0_0c_bcs at −300 mV in held phase 1, as did a scratch run of the 1 by 8 µm followers at ff_3v0_70c. With 0.25 µs steps it runs at the three CI corners and the five crossings, where it gives a held output within ±0.98 mV and a gain of 39.857 to 39.909 dB. Its step was chosen by trial, as in entry 26, and the start from zero stays sensitive to it.
