@@ -35,34 +35,34 @@ The top cell `jolt_lead` (`circuits/jolt_lead.spice`) has the following pins.
 
 ## 3 Results
 
-All figures below come from the schematic view (no layout is drawn yet), simulated with junction areas and estimated wire loads, in one run of `.ci/run` on a fresh clone of commit b851241 beside `../shared`, with an empty HOME, on this machine's 8 cores. The following table gives each row of the specification, and the project's own rows, with its figure at the three corners; the limits are the specification's, or the project's where the row says so. CMRR is measured with 1 kΩ in series with each electrode. It changes with the electrode source resistance, because the input chopper's common-mode-dependent charge injection flows through it: with 10 kΩ per electrode and no mismatch it falls from 136.53 to 109.51 dB at tt and rises from 102.69 to 107.93 dB at ss_3v0_0c, where its share and the core's have opposite signs (`signoff sim` of the cmrr bench with the fixture's source resistors changed for 10 kΩ, schematic, circuits of b851241; the 1 kΩ figures are CI's).
+All figures below come from the schematic view (no layout is drawn yet), simulated with junction areas and estimated wire loads, in one run of `.ci/run` on a fresh clone of commit 295d13e beside `../shared`, with an empty HOME, on this machine's 8 cores. The following table gives each row of the specification, and the project's own rows, with its figure at the three corners; the limits are the specification's, or the project's where the row says so. CMRR is measured with 1 kΩ in series with each electrode. It changes with the electrode source resistance, because the input chopper's common-mode-dependent charge injection flows through it: with 10 kΩ per electrode and no mismatch it falls from 112.48 to 104.86 dB at tt and rises from 107.43 to 119.83 dB at ss_3v0_0c, where its share and the core's have opposite signs (`signoff sim` of the cmrr bench with the fixture's source resistors changed for 10 kΩ, schematic, circuits of 295d13e; the 1 kΩ figures are CI's).
 
 | Row | Limit | tt | ss_3v0_0c | ff_3v6_70c | State |
 |---|---|---|---|---|---|
-| Gain at 100 Hz, held phases (dB) | 39.7 to 40.3 | 39.95 | 39.95 | 39.93 | met |
+| Gain at 100 Hz, held phases (dB) | 39.7 to 40.3 | 39.96 | 39.96 | 39.94 | met |
 | Input noise at 20 kHz, 0 / 70 °C (nV/√Hz), an estimate from .noise | at most 90 | 68.7 / 79.4 | 71.8 / 82.8 | 65.5 / 76.1 | met; stretch (70) missed at 70 °C and at ss_3v0_0c, 0 °C |
-| Ripple at 20 kHz, `ripple_mvpp`, 16 mismatch samples (mVpp) | at most 100 | 1.44 to 19.85 | mismatch runs at tt only | | met |
-| Ripple waveform, `ripple_pp_mv`, 16 mismatch samples (mV), project row `ripple_pp` | at most 100 | 2.13 to 28.31 | mismatch runs at tt only | | met |
-| CMRR, 16 mismatch samples (dB) | at least 100 | 113.17 to 140.81 | mismatch runs at tt only | | met; stretch (110) met in all 16 samples |
-| CMRR without mismatch (dB) | at least 100 | 136.53 | 102.69 | 105.30 | met |
-| `drift_uv`, 16 samples / without mismatch (µV), project rows | ±0.1 | −0.0241 to −0.0107 / −0.0192 | −0.0277 without mismatch | −0.0082 without mismatch | met |
-| Gain shift at +50 / −50 mV offset (dB) | ±0.5 | −0.0100 / −0.0100 | −0.0081 / −0.0081 | −0.0125 / −0.0125 | met |
-| Supply current at 3.3 V, 27 °C, +50 mV offset (µA) | at most 26 | 24.65 | 24.38 | 24.99 | met |
-| Whole-circuit gain, 2 mVpp 100 Hz tone (dB) | 39.5 to 40.5 | 39.95 | 39.95 | 39.93 | met |
+| Ripple at 20 kHz, `ripple_mvpp`, 16 mismatch samples (mVpp) | at most 100 | 1.43 to 19.86 | mismatch runs at tt only | | met |
+| Ripple waveform, `ripple_pp_mv`, 16 mismatch samples (mV), project row `ripple_pp` | at most 100 | 2.12 to 28.38 | mismatch runs at tt only | | met |
+| CMRR, 16 mismatch samples (dB) | at least 100 | 110.98 to 130.44 | mismatch runs at tt only | | met; stretch (110) met in all 16 samples |
+| CMRR without mismatch (dB) | at least 100 | 112.48 | 107.43 | 109.00 | met |
+| `drift_uv`, 16 samples / without mismatch (µV), project rows | ±0.1 | −0.0246 to −0.0116 / −0.0195 | −0.0098 without mismatch | −0.0085 without mismatch | met |
+| Gain shift at +50 / −50 mV offset (dB) | ±0.5 | −0.0100 / −0.0100 | −0.0081 / −0.0081 | −0.0125 / −0.0126 | met |
+| Supply current at 3.3 V, 27 °C, +50 mV offset (µA) | at most 26 | 24.65 | 24.38 | 24.98 | met |
+| Whole-circuit gain, 2 mVpp 100 Hz tone (dB) | 39.5 to 40.5 | 39.95 | 39.96 | 39.94 | met |
 | Smallest phase margin of all loops (deg) | at least 45 | 63.8 | 66.9 | 59.8 | met |
 | Servo start-up from a 10 µs supply ramp (ms) | at most 2 | 0.55 | 0.55 | 0.54 | met |
 | Output at ±300 mV of electrode offset, held (mV), project row `offset_range` | ±50 | ±0.70 | ±0.77 | ±0.73 | met |
-| Gain at 100 Hz at ±300 mV of electrode offset, held phases (dB), project row `range_gain` | 39.7 to 40.3 | 39.89 | 39.90 | 39.85 | met |
+| Gain at 100 Hz at ±300 mV of electrode offset, held phases (dB), project row `range_gain` | 39.7 to 40.3 | 39.90 | 39.91 | 39.86 | met |
 | Servo followers' phase margin over their output range (deg), project row `follower_margin` | at least 45 | 80.4 | 79.3 | 83.6 | met |
 | Model against transistors at 100 Hz (dB) | ±0.2 | | | | model not built |
 
 The verdict was SIGNOFF OPEN for both configurations, exit 0: 17 of 18 items of `jolt_lead` and both planted faults passed, and the model's row stands on the pending list. The phase margins per loop, each the worst over every crossing of unity, are, at tt, ss_3v0_0c and ff_3v6_70c: current-feedback loop 91.0°, 91.2° and 90.9°; output common mode 110.8°, 99.2° and 123.2°; output CMFB 110.6°, 99.3° and 123.3°; tap common mode below unity at all three; servo 90.0°; followers 81.3°, 80.0° and 85.5°; integrator CMFB 63.8°, 66.9° and 59.8°.
 
-CI ran 50 transient benches of the whole circuit (ripple 16, cmrr 19, function 3, offset_tone 3, idd 3, startup 3, offset_range 3), and every one ran to its end and gave its figures. The folded-node excursion at the chopper edges is 37.5 to 74.3 mV over the corners (52.7 mV at tt, 52.2 to 56.2 mV over the ripple samples), above the 50 mV target of the plan's review except at ss_3v0_0c. The held .ac gives a high-pass corner of 0.547 Hz at tt, 0.495 Hz at ss_3v0_0c and 0.603 Hz at ff_3v6_70c, and a closed-loop pole of 1102, 1001 and 1178 Hz. The servo's in-band noise, 80.2 nV/√Hz at 10 Hz at tt input-referred, is about four times the plan's budget of 20 nV/√Hz (`doc/design_review.rst` section 3).
+CI ran 50 transient benches of the whole circuit (ripple 16, cmrr 19, function 3, offset_tone 3, idd 3, startup 3, offset_range 3), and every one ran to its end and gave its figures. The folded-node excursion at the chopper edges is 35.2 to 74.2 mV over the corners (52.6 mV at tt, 52.2 to 56.2 mV over the ripple samples), above the 50 mV target of the plan's review except at ss_3v0_0c. The held .ac gives a high-pass corner of 0.547 Hz at tt, 0.496 Hz at ss_3v0_0c and 0.603 Hz at ff_3v6_70c, and a closed-loop pole of 1102, 1001 and 1178 Hz. The servo's in-band noise, 80.2 nV/√Hz at 10 Hz at tt input-referred, is about four times the plan's budget of 20 nV/√Hz (`doc/design_review.rst` section 3).
 
-The output OTA's change of design note 21, which keeps its folding sinks in saturation at every crossing, took CMRR without mismatch from 113.47 to 111.21 dB at tt and from 104.16 to 102.70 dB at ss_3v0_0c (CI of 636f680 and of d990255); the worst mismatch sample, 109.23 dB after that change, was 110.45 dB with the followers' compensation of design note 24 and is 113.17 dB with the servo's output stage of design note 26, so the 110 dB stretch goal is met in all 16 samples. Every row is still met. CI runs the mismatch samples at tt alone; at ss_3v0_0c taken to 70 °C three of the 16 fall below 100 dB, the least at 98.59 dB, with 101.54 dB without mismatch (`make cmrr-slow-hot`, schematic, circuits of 63861f5, which b851241 keeps). That miss stands on the pending list as `cmrr_slow_hot`, and the attempts on it are in `doc/design_notes.md` section 27. At ±300 mV of electrode offset the chopped amplifier used to fall into an oscillation while its servo slewed. Its cause was the servo's followers, whose loops crossed unity a second time near 0.5 MHz once their output carried current; their compensation was changed (`doc/design_notes.md` section 24, `doc/design_review.rst` R55), and the project row `follower_margin` now reads their loops across the output range. The chopped start from C_HP at zero on 1 nF now reaches its point at ±300 mV at tt, ss_3v0_0c, ss_3v0_0c_bcs and ff_3v6_70c_wcs, within 5.21 mV, with the core's degeneration midpoint never below 1.970 V (`make overload-300mv`, schematic, on the circuits of 63861f5, which b851241 keeps), and the common-mode step at +300 mV gives 95.13 dB and an answer of 1.77 µV at the input at tt and 90.81 dB at ff_3v6_70c (`make cmrr-300mv`, schematic, same circuits), against 110.78 dB at tt on the circuits of dbc9d89. No row holds CMRR at 300 mV; the core's conversion of the offset, the same term as in `cmrr_slow_hot`, grows sixfold from 50 mV, and the servo's copies of design note 26 no longer cancel part of it (`doc/design_notes.md` section 28). It stands on the pending list as `cm_step_300mv`. The followers' gain margin is 1.7 dB on their loop bench and 3.7 dB at idle in the whole circuit, which stands on the pending list as `follower_gain_margin`. Every open item is listed in `signoff/pending`, which CI prints; the verdict of this circuit is not a sign-off.
+The output OTA's change of design note 21, which keeps its folding sinks in saturation at every crossing, took CMRR without mismatch from 113.47 to 111.21 dB at tt and from 104.16 to 102.70 dB at ss_3v0_0c (CI of 636f680 and of d990255). CI runs the mismatch samples at tt alone. The same 16 samples give 102.79 to 110.65 dB at ss_3v0_0c (`make cmrr-slow`) and 102.22 to 105.20 dB at ss_3v0_0c taken to 70 °C (`make cmrr-slow-hot`), schematic, on the circuits of 295d13e, whose input pair's followers are long and narrow so that the input devices keep more drain-source voltage (`doc/design_notes.md` section 29); before that change sample 11 gave 99.47 dB at ss_3v0_0c and three samples fell below 100 dB at 70 °C. At tt, where the core's term had nearly cancelled the others, the same change took CMRR without mismatch from 136.53 to 112.48 dB; the 110 dB stretch goal is still met in all 16 tt samples. Every row is met. At ±300 mV of electrode offset the chopped amplifier used to fall into an oscillation while its servo slewed. Its cause was the servo's followers, whose loops crossed unity a second time near 0.5 MHz once their output carried current; their compensation was changed (`doc/design_notes.md` section 24, `doc/design_review.rst` R55), and the project row `follower_margin` now reads their loops across the output range. The chopped start from C_HP at zero on 1 nF reached its point at ±300 mV at tt, ss_3v0_0c, ss_3v0_0c_bcs and ff_3v6_70c_wcs, within 5.21 mV, with the core's degeneration midpoint never below 1.970 V (`make overload-300mv`, schematic, on the circuits of 63861f5; not run again since the followers' change). The common-mode step at +300 mV gives 106.37 dB and an answer of 0.48 µV at the input at tt and 94.78 dB at ff_3v6_70c (`make cmrr-300mv`, schematic, circuits of 295d13e). No row holds CMRR at 300 mV; the core's conversion of the offset grows sixfold from 50 mV, and the servo's copies of design note 26 no longer cancel part of it (`doc/design_notes.md` sections 28 and 29). It stands on the pending list as `cm_step_300mv`. The followers' gain margin is 1.7 dB on their loop bench and 3.7 dB at idle in the whole circuit, which stands on the pending list as `follower_gain_margin`. Every open item is listed in `signoff/pending`, which CI prints; the verdict of this circuit is not a sign-off.
 
-CI of b851241 took 3501 s (58.4 minutes) on this machine, with nothing else running, and its benches used 24,579 s of run time, both above the 30 minutes and the 12,100 s that the review of the settled starts set as the budget; CI of a33266d took 1874 s and 13,638 s. The circuits are not the cause: run side by side after CI of b851241, one ripple run without mismatch at tt took 224 s on a33266d and 216 s on b851241, against 129 s on a33266d when its CI was made, so this machine now runs about 1.7 times slower than then. The earlier runs and the cost of each bench are in `doc/design_notes.md` section 20. The time stands on the pending list as `ci_time`. Cheaper solver settings were tried and rejected because they move CMRR by several decibels (`doc/design_notes.md` section 20).
+CI of 295d13e took 3099 s (51.6 minutes) on this machine, with nothing else running, and 22,039 s of user CPU time, both above the 30 minutes and the 12,100 s that the review of the settled starts set as the budget; CI of b851241 took 3501 s and its benches 24,579 s of run time, and CI of a33266d 1874 s and 13,638 s. The circuits are not the cause: run side by side after CI of b851241, one ripple run without mismatch at tt took 224 s on a33266d and 216 s on b851241, against 129 s on a33266d when its CI was made, so the machine then ran about 1.7 times slower than when a33266d's CI was made. The earlier runs and the cost of each bench are in `doc/design_notes.md` section 20. The time stands on the pending list as `ci_time`. Cheaper solver settings were tried and rejected because they move CMRR by several decibels (`doc/design_notes.md` section 20).
 
 ## 4 Transient benches
 

@@ -243,6 +243,8 @@ CI of 259e980 and of a33266d, with the two versions of the followers' change of 
 
 CI of b851241, with the servo's output stage of section 26, took 3501 s with the machine to itself, and its benches 24,579 s: cmrr 10,979 s, ripple 3,316 s, offset_tone 2,819 s, function 2,681 s, offset_range 1,461 s, stability 1,027 s, startup 903 s, idd 652 s, noise 392 s, ac 295 s and follower_loop 55 s. Run side by side after it, the ripple bench without mismatch at tt took 224 s on a33266d and 216 s on b851241 (`signoff sim`, schematic), against 129 s on a33266d when its CI was made, so the machine, not the circuits, accounts for the rise.
 
+CI of 295d13e, with the input pair's followers of section 29, took 3099 s on a fresh machine of the same kind with nothing else running, and 22,039 s of user CPU time; its time per bench was not summed.
+
 Cheaper settings were tried for CPU time, and none was taken. A profile of the ripple run at tt without mismatch (`rusage all` added to a copy of the deck, schematic, circuits of c115c42) gave 30,270 time points and 97,737 Newton iterations in 132 s, 82 % of it in the models' evaluation. About 435 points fall in each chopper period, 65 of them in the first 20 ns after each clock edge and 118 in the 20 to 120 ns after it, where the phase generator's delayed lines and the choppers switch, so the cost follows the number of edges, not the length of the quiet half-periods. The following table gives the runs, each `signoff sim` of the ripple and cmrr benches at tt on a copy of c115c42 with every deck's options changed, three mismatch samples and the run without mismatch, schematic; the time is that of the ripple run without mismatch alone.
 
 | Settings | Ripple run alone (s) | cmrr, samples 1 to 3 (dB) | cmrr without mismatch (dB) | drift without mismatch (µV) |
@@ -465,7 +467,7 @@ The drain-source voltage that the input devices gain, the cascodes lose. The fol
 | ss_3v0_70c | 208 / 411 | 396 / 193 |
 | ff_3v0_70c | 203 / 400 | 497 / 301 |
 
-The following table gives every sample of `make cmrr-slow` before and after the change, and of `make cmrr-slow-hot` after it (schematic). Before the change the 70 °C set gave 98.59 to 101.53 dB, with samples 2, 11 and 12 at 99.61, 98.59 and 99.81 dB (entry 27); its other samples' figures were not kept. Every sample's `drift_uv` now lies between −0.051 and +0.014 µV, within the ±0.1 µV of the drift rows.
+The following table gives every sample of `make cmrr-slow` before and after the change, and of `make cmrr-slow-hot` after it (schematic; before, the circuits of 453cdbe, now those of 295d13e). Before the change the 70 °C set gave 98.59 to 101.53 dB, with samples 2, 11 and 12 at 99.61, 98.59 and 99.81 dB (entry 27); its other samples' figures were not kept. Every sample's `drift_uv` now lies between −0.051 and +0.014 µV, within the ±0.1 µV of the drift rows.
 
 | Sample | ss_3v0_0c, circuits of 453cdbe (dB) | ss_3v0_0c now (dB) | ss_3v0_0c at 70 °C now (dB) |
 |---|---|---|---|
@@ -487,7 +489,7 @@ The following table gives every sample of `make cmrr-slow` before and after the 
 | 16 | 102.48 | 107.45 | 102.97 |
 | without mismatch | 102.69 | 107.43 | 105.91 |
 
-Sample 11 is the least at both slow corners, 102.79 dB at 0 °C and 102.22 dB at 70 °C.
+Sample 11 is the least at both slow corners, 102.79 dB at 0 °C and 102.22 dB at 70 °C. At tt the 16 samples give 110.98 to 130.44 dB (CI of 295d13e), so the 110 dB stretch row `cmrr_stretch` is still met in all of them, against 113.17 to 140.81 dB before (CI of b851241).
 
 The change moves the other records as follows, each from `signoff sim` on the schematic. The +300 mV common-mode step (`make cmrr-300mv`) gives 106.37 dB at tt and 94.78 dB at ff_3v6_70c, against 95.13 and 90.81 dB before (entry 28), and its tt run's `drift_uv` is −0.122 µV. With 10 kΩ per electrode in place of 1 kΩ, the cmrr bench without mismatch gives 104.86 dB at tt and 119.83 dB at ss_3v0_0c. At the five crossings of `make crossings` (ss_3v0_0c, ss_3v0_70c, ff_3v0_70c, ss_3v0_0c_bcs and ff_3v6_70c_wcs) the start-up takes 0.52 to 0.57 ms, and the core's block bench gives the input devices' drain-source voltage as 503 to 596 mV and the feedback devices' as 318 to 401 mV.
 
