@@ -431,7 +431,7 @@ On entry 26's leaf deck over its ten corners, the sinking copies' least drain-so
 
 ## 29 CMRR at the slow corners under mismatch
 
-The cmrr row's 16 mismatch samples at ss_3v0_0c gave 99.47 to 104.49 dB, with sample 11 below 100 dB, (`make cmrr-slow`, schematic, circuits of 453cdbe), and at ss_3v0_0c taken to 70 °C 98.59 to 101.53 dB (entry 27). CI runs the samples at tt alone, and its row `cmrr_corners` runs ss_3v0_0c without mismatch, where it gave 102.69 dB, so neither miss showed in CI. Both misses are the core term of entries 27 and 28, which the servo's copies before entry 26 partly cancelled.
+The cmrr row's 16 mismatch samples at ss_3v0_0c gave 99.47 to 104.49 dB, with sample 11 below 100 dB (`make cmrr-slow`, schematic, circuits of 453cdbe), and at ss_3v0_0c taken to 70 °C 98.59 to 101.53 dB (entry 27). CI runs the samples at tt alone, and its row `cmrr_corners` runs ss_3v0_0c without mismatch, where it gave 102.69 dB, so neither miss showed in CI. Both misses come from the core term of entries 27 and 28.
 
 The term was traced at both slow corners with one part changed at a time in scratch copies, from the chopped cmrr run without mismatch. The following table gives each variant's CMRR, its signed input-referred answer to the step, and the input device's drain-source voltage, the least of the two sides in held phase 1 at VREF − 50 mV (scratch operating point, ss_3v0_0c). The figures come from `signoff sim` of the cmrr bench on the schematic; the variants marked as attempts were candidate mends.
 
@@ -493,4 +493,4 @@ Sample 11 is the least at both slow corners, 102.79 dB at 0 °C and 102.22 dB at
 
 The change moves the other records as follows, each from `signoff sim` on the schematic. The +300 mV common-mode step (`make cmrr-300mv`) gives 106.37 dB at tt and 94.78 dB at ff_3v6_70c, against 95.13 and 90.81 dB before (entry 28), and its tt run's `drift_uv` is −0.122 µV. With 10 kΩ per electrode in place of 1 kΩ, the cmrr bench without mismatch gives 104.86 dB at tt and 119.83 dB at ss_3v0_0c. At the five crossings of `make crossings` (ss_3v0_0c, ss_3v0_70c, ff_3v0_70c, ss_3v0_0c_bcs and ff_3v6_70c_wcs) the start-up takes 0.52 to 0.57 ms, and the core's block bench gives the input devices' drain-source voltage as 503 to 596 mV and the feedback devices' as 318 to 401 mV.
 
-The offset_range bench's 2 ms start on 1 µF, in 0.3 µs steps, stopped with NaN from the models at ss_3v0_0c_bcs at −300 mV in held phase 1, as did a scratch run of the 1 by 8 µm followers at ff_3v0_70c. With 0.25 µs steps it runs at the three CI corners and the five crossings, where it gives a held output within ±0.98 mV and a gain of 39.857 to 39.909 dB. Its step was chosen by trial, as in entry 26, and the start from zero stays sensitive to it.
+The offset_range bench's 2 ms start on 1 µF, in 0.3 µs steps, stopped with NaN from the models at ss_3v0_0c_bcs at −300 mV in held phase 1, as did a scratch run of the 1 by 8 µm followers at ff_3v0_70c with the common mode 50 mV higher. With 0.25 µs steps it runs at the three CI corners and the five crossings, where it gives a held output within ±0.98 mV and a gain of 39.857 to 39.909 dB. Its step was chosen by trial, as in entry 26, and the start from zero stays sensitive to it.
