@@ -60,7 +60,7 @@ The verdict was SIGNOFF OPEN for both configurations, exit 0: 17 of 18 items of 
 
 CI ran 50 transient benches of the whole circuit (ripple 16, cmrr 19, function 3, offset_tone 3, idd 3, startup 3, offset_range 3), and every one ran to its end and gave its figures. The folded-node excursion at the chopper edges is 35.2 to 74.2 mV over the corners (52.6 mV at tt, 52.2 to 56.2 mV over the ripple samples), above the 50 mV target of the plan's review except at ss_3v0_0c. The held .ac gives a high-pass corner of 0.547 Hz at tt, 0.496 Hz at ss_3v0_0c and 0.603 Hz at ff_3v6_70c, and a closed-loop pole of 1102, 1001 and 1178 Hz. The servo's in-band noise, 80.2 nV/√Hz at 10 Hz at tt input-referred, is about four times the plan's budget of 20 nV/√Hz (`doc/design_review.rst` section 3).
 
-The output OTA's change of design note 21, which keeps its folding sinks in saturation at every crossing, took CMRR without mismatch from 113.47 to 111.21 dB at tt and from 104.16 to 102.70 dB at ss_3v0_0c (CI of 636f680 and of d990255). CI runs the mismatch samples at tt alone. The same 16 samples give 102.79 to 110.65 dB at ss_3v0_0c (`make cmrr-slow`) and 102.22 to 105.20 dB at ss_3v0_0c taken to 70 °C (`make cmrr-slow-hot`), schematic, on the circuits of 295d13e, whose input pair's followers are long and narrow so that the input devices keep more drain-source voltage (`doc/design_notes.md` section 29); before that change sample 11 gave 99.47 dB at ss_3v0_0c and three samples fell below 100 dB at 70 °C. At tt, where the core's term had nearly cancelled the others, the same change took CMRR without mismatch from 136.53 to 112.48 dB; the 110 dB stretch goal is still met in all 16 tt samples. Every row is met. At ±300 mV of electrode offset the chopped amplifier used to fall into an oscillation while its servo slewed. Its cause was the servo's followers, whose loops crossed unity a second time near 0.5 MHz once their output carried current; their compensation was changed (`doc/design_notes.md` section 24, `doc/design_review.rst` R55), and the project row `follower_margin` now reads their loops across the output range. The chopped start from C_HP at zero on 1 nF reached its point at ±300 mV at tt, ss_3v0_0c, ss_3v0_0c_bcs and ff_3v6_70c_wcs, within 5.21 mV, with the core's degeneration midpoint never below 1.970 V (`make overload-300mv`, schematic, on the circuits of 63861f5; not run again since the followers' change). The common-mode step at +300 mV gives 106.37 dB and an answer of 0.48 µV at the input at tt and 94.78 dB at ff_3v6_70c (`make cmrr-300mv`, schematic, circuits of 295d13e). No row holds CMRR at 300 mV; the core's conversion of the offset grows sixfold from 50 mV, and the servo's copies of design note 26 no longer cancel part of it (`doc/design_notes.md` sections 28 and 29). It stands on the pending list as `cm_step_300mv`. The followers' gain margin is 1.7 dB on their loop bench and 3.7 dB at idle in the whole circuit, which stands on the pending list as `follower_gain_margin`. Every open item is listed in `signoff/pending`, which CI prints; the verdict of this circuit is not a sign-off.
+The output OTA's change of design note 21, which keeps its folding sinks in saturation at every crossing, took CMRR without mismatch from 113.47 to 111.21 dB at tt and from 104.16 to 102.70 dB at ss_3v0_0c (CI of 636f680 and of d990255). CI runs the mismatch samples at tt alone. The same 16 samples give 102.79 to 110.65 dB at ss_3v0_0c (`make cmrr-slow`) and 102.22 to 105.20 dB at ss_3v0_0c taken to 70 °C (`make cmrr-slow-hot`), schematic, on the circuits of 295d13e, whose input pair's followers are long and narrow so that the input devices keep more drain-source voltage (`doc/design_notes.md` section 29); before that change sample 11 gave 99.47 dB at ss_3v0_0c and three samples fell below 100 dB at 70 °C. At tt, where the core's term had nearly cancelled the others, the same change took CMRR without mismatch from 136.53 to 112.48 dB; the 110 dB stretch goal is still met in all 16 tt samples. Every row is met. At ±300 mV of electrode offset the chopped amplifier used to fall into an oscillation while its servo slewed. Its cause was the servo's followers, whose loops crossed unity a second time near 0.5 MHz once their output carried current; their compensation was changed (`doc/design_notes.md` section 24, `doc/design_review.rst` R55), and the project row `follower_margin` now reads their loops across the output range. The chopped start from C_HP at zero on 1 nF reaches its point at ±300 mV at tt, ss_3v0_0c, ss_3v0_0c_bcs and ff_3v6_70c_wcs, within 5.22 mV, with the core's degeneration midpoint never below 1.966 V (`make overload-300mv`, schematic, circuits of 295d13e). The common-mode step at +300 mV gives 106.37 dB and an answer of 0.48 µV at the input at tt and 94.78 dB at ff_3v6_70c (`make cmrr-300mv`, schematic, circuits of 295d13e). No row holds CMRR at 300 mV; the core's conversion of the offset grows sixfold from 50 mV, and the servo's copies of design note 26 no longer cancel part of it (`doc/design_notes.md` sections 28 and 29). It stands on the pending list as `cm_step_300mv`. The followers' gain margin is 1.7 dB on their loop bench and 3.7 dB at idle in the whole circuit, which stands on the pending list as `follower_gain_margin`. Every open item is listed in `signoff/pending`, which CI prints; the verdict of this circuit is not a sign-off.
 
 CI of 295d13e took 3099 s (51.6 minutes) on this machine, with nothing else running, and 22,039 s of user CPU time, both above the 30 minutes and the 12,100 s that the review of the settled starts set as the budget; CI of b851241 took 3501 s and its benches 24,579 s of run time, and CI of a33266d 1874 s and 13,638 s. The circuits are not the cause: run side by side after CI of b851241, one ripple run without mismatch at tt took 224 s on a33266d and 216 s on b851241, against 129 s on a33266d when its CI was made, so the machine then ran about 1.7 times slower than when a33266d's CI was made. The earlier runs and the cost of each bench are in `doc/design_notes.md` section 20. The time stands on the pending list as `ci_time`. Cheaper solver settings were tried and rejected because they move CMRR by several decibels (`doc/design_notes.md` section 20).
 

@@ -491,6 +491,6 @@ The following table gives every sample of `make cmrr-slow` before and after the 
 
 Sample 11 is the least at both slow corners, 102.79 dB at 0 °C and 102.22 dB at 70 °C. At tt the 16 samples give 110.98 to 130.44 dB (CI of 295d13e), so the 110 dB stretch row `cmrr_stretch` is still met in all of them, against 113.17 to 140.81 dB before (CI of b851241).
 
-The change moves the other records as follows, each from `signoff sim` on the schematic. The +300 mV common-mode step (`make cmrr-300mv`) gives 106.37 dB at tt and 94.78 dB at ff_3v6_70c, against 95.13 and 90.81 dB before (entry 28), and its tt run's `drift_uv` is −0.122 µV. With 10 kΩ per electrode in place of 1 kΩ, the cmrr bench without mismatch gives 104.86 dB at tt and 119.83 dB at ss_3v0_0c. At the five crossings of `make crossings` (ss_3v0_0c, ss_3v0_70c, ff_3v0_70c, ss_3v0_0c_bcs and ff_3v6_70c_wcs) the start-up takes 0.52 to 0.57 ms, and the core's block bench gives the input devices' drain-source voltage as 503 to 596 mV and the feedback devices' as 318 to 401 mV.
+The change moves the other records as follows, each from `signoff sim` on the schematic. The +300 mV common-mode step (`make cmrr-300mv`) gives 106.37 dB at tt and 94.78 dB at ff_3v6_70c, against 95.13 and 90.81 dB before (entry 28), and its tt run's `drift_uv` is −0.122 µV. With 10 kΩ per electrode in place of 1 kΩ, the cmrr bench without mismatch gives 104.86 dB at tt and 119.83 dB at ss_3v0_0c. The chopped start from C_HP at zero on 1 nF at ±300 mV (`make overload-300mv`) ends within 5.22 mV at tt, ss_3v0_0c, ss_3v0_0c_bcs and ff_3v6_70c_wcs, with the degeneration midpoint never below 1.966 V, against 5.21 mV and 1.970 V before (entry 26). At the five crossings of `make crossings` (ss_3v0_0c, ss_3v0_70c, ff_3v0_70c, ss_3v0_0c_bcs and ff_3v6_70c_wcs) the start-up takes 0.52 to 0.57 ms, and the core's block bench gives the input devices' drain-source voltage as 503 to 596 mV and the feedback devices' as 318 to 401 mV.
 
 The offset_range bench's 2 ms start on 1 µF, in 0.3 µs steps, stopped with NaN from the models at ss_3v0_0c_bcs at −300 mV in held phase 1, as did a scratch run of the 1 by 8 µm followers at ff_3v0_70c with the common mode 50 mV higher. With 0.25 µs steps it runs at the three CI corners and the five crossings, where it gives a held output within ±0.98 mV and a gain of 39.857 to 39.909 dB. Its step was chosen by trial, as in entry 26, and the start from zero stays sensitive to it.
